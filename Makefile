@@ -1,13 +1,22 @@
 # Quadrature receive demodulator
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+GDS := $(foreach cell,mixer_quad lo_rccr inject,build/gds/$(cell).gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim check test clean
+.PHONY: all layout sim check test clean
 
-all: logic
+all: logic layout
 
 include logic/logic.mk
+
+# DRAWN CORE, ONE GDS PER CELL
+layout: $(GDS)
+
+$(GDS) &: layout/core.py
+	@mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/core.py build/gds
 
 # TONE BENCH AT TYPICAL
 sim: all
@@ -25,7 +34,7 @@ clean:
 	rm -rf build
 
 # RECORDED RUNS, OUTSIDE CI
-.PHONY: sequence sweep-angle step-check
+.PHONY: sequence sweep-angle step-check picture
 sequence: all
 	signoff sim signoff/demod.toml sequence --corner tt --samples 0 --out build/sequence
 
@@ -34,3 +43,6 @@ sweep-angle: all
 
 step-check: all
 	$(PYTHON) benches/sweep.py step
+
+picture: layout
+	$(LAYOUT_PYTHON) layout/core.py build/gds doc/core.png

@@ -27,8 +27,4 @@ xmi1n keyb key vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=
 xmi1p keyb key vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmi2n keyd keyb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmi2p keyd keyb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.49 as=0.49 pd=3.94 ps=3.94
-
-* WIRE LOAD ESTIMATE
-cw_s_p s_p vss 5f
-cw_s_n s_n vss 5f
 .ends inject

@@ -21,10 +21,4 @@ xrq_n lq_n vb_lo vss sky130_fd_pr__res_high_po W=4 L=18.42
 * 20 kohm, about ten times the arm impedance, so it barely loads the LO
 xrb_p lo_p vb_lo vss sky130_fd_pr__res_high_po W=0.35 L=21.5
 xrb_n lo_n vb_lo vss sky130_fd_pr__res_high_po W=0.35 L=21.5
-
-* WIRE LOAD ESTIMATE
-cw_li_p li_p vss 10f
-cw_li_n li_n vss 10f
-cw_lq_p lq_p vss 10f
-cw_lq_n lq_n vss 10f
 .ends lo_rccr

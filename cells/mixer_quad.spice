@@ -8,12 +8,4 @@ xm1 rf_p lo_p bb_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=15 nf=3 ad=2.61 as=3
 xm2 rf_n lo_p bb_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=15 nf=3 ad=2.61 as=3.48 pd=18.3 ps=24.2
 xm3 rf_p lo_n bb_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=15 nf=3 ad=2.61 as=3.48 pd=18.3 ps=24.2
 xm4 rf_n lo_n bb_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=15 nf=3 ad=2.61 as=3.48 pd=18.3 ps=24.2
-
-* WIRE LOAD ESTIMATE
-cw_rf_p rf_p vss 15f
-cw_rf_n rf_n vss 15f
-cw_lo_p lo_p vss 10f
-cw_lo_n lo_n vss 10f
-cw_bb_p bb_p vss 10f
-cw_bb_n bb_n vss 10f
 .ends mixer_quad

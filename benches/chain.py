@@ -67,7 +67,7 @@ def link(match):
     return f'"./{name}"'
 
 
-def run(deck, name, params):
+def run(deck, name, params, waveform=True):
     folder = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
@@ -93,7 +93,7 @@ def run(deck, name, params):
     text = log.read_text()
     if result.returncode != 0 or re.search(r"^(Error|.*failed!)", text, re.MULTILINE):
         raise BenchError(f"{log}: ngspice failed")
-    if not (folder / f"{name}.dat").is_file():
+    if waveform and not (folder / f"{name}.dat").is_file():
         raise BenchError(f"{log}: no waveform written")
     return text
 

@@ -34,7 +34,7 @@ clean:
 	rm -rf build
 
 # RECORDED RUNS, OUTSIDE CI
-.PHONY: sequence sweep-angle step-check picture
+.PHONY: sequence sweep-angle step-check crossings picture
 sequence: all
 	signoff sim signoff/demod.toml sequence --corner tt --samples 0 --out build/sequence
 
@@ -43,6 +43,9 @@ sweep-angle: all
 
 step-check: all
 	$(PYTHON) benches/sweep.py step
+
+crossings: all
+	$(PYTHON) benches/crossings.py
 
 picture: layout
 	$(LAYOUT_PYTHON) layout/core.py build/gds doc/core.png

@@ -34,12 +34,15 @@ clean:
 	rm -rf build
 
 # RECORDED RUNS, OUTSIDE CI
-.PHONY: sequence sweep-angle step-check crossings picture
+.PHONY: sequence sweep-angle sweep-carrier step-check crossings picture
 sequence: all
 	signoff sim signoff/demod.toml sequence --corner tt --samples 0 --out build/sequence
 
 sweep-angle: all
 	$(PYTHON) benches/sweep.py angle
+
+sweep-carrier: all
+	$(PYTHON) benches/sweep.py carrier
 
 step-check: all
 	$(PYTHON) benches/sweep.py step

@@ -1,6 +1,7 @@
 Baseband stage transfer, noise and operating point
 .include cells/bb_ota.spice
 .include cells/bb_fb.spice
+.include cells/mixer_quad.spice
 
 * SUPPLY
 * the OTA takes its own supply through vota so that its current can be read
@@ -33,12 +34,22 @@ rmix_n src_n mix_n 75 noisy=0
 
 * DEVICE UNDER TEST
 * sum_p returns to the inverting input in_n
-xfb mix_p mix_n sum_p sum_n out_p out_n rst vdd 0 bb_fb
+xfb mix_p mix_n sum_p sum_n out_p out_n rst mix_cm vdd 0 bb_fb
 xota sum_n sum_p out_p out_n vocm ib_ota ib_cmfb pd vdd_ota 0 bb_ota
 
 * LOAD
 cload_p out_p 0 1p
 cload_n out_n 0 1p
+
+* SWITCH PATH FOR THE NOISE ESTIMATE
+* One quad with lo_p at the LO's high level and lo_n off, so that two switches in series join the
+* baseband pins. The RF pins sit at the RF common mode and the baseband pins float on 1 Gohm.
+vsw_cm sw_cm 0 dc 0.47 ac 1
+vsw_on sw_on 0 1.55
+vsw_off sw_off 0 0.55
+xsw sw_cm sw_cm sw_on sw_off sw_p sw_n 0 mixer_quad
+rsw_p sw_p sw_cm 1g noisy=0
+rsw_n sw_n sw_cm 1g noisy=0
 
 * KLU gives wrong .noise results, so the default solver is kept
 .option sparse
@@ -69,6 +80,23 @@ noise v(out_p, out_n) vmix_p lin 2 2e6 2.1e6
 setplot noise1
 let bb_noise_nv = inoise_spectrum[0] * 1e9
 print bb_noise_nv
+
+* DSB NOISE FIGURE ESTIMATE
+* Source noise of the 50 ohm port at 290 K in both sidebands, carried to the mix nodes by the
+* conversion from the available source voltage, against the baseband's input noise and the
+* switch path's own noise at the corner's temperature. The conversion is the lowest over the
+* four corners in make check (tone less baseband gain, 4.4 dB), a constant until the model
+* takes it from block runs.
+let bb_nv = bb_noise_nv
+noise v(sw_p, sw_n) vsw_cm lin 2 2e6 2.1e6
+setplot noise3
+let sw_noise_nv = onoise_spectrum[0] * 1e9
+let conv_vav_db = 4.4
+let conv_emf = 10 ^ ((conv_vav_db - 20 * log10(2)) / 20)
+let source_nv2 = 2 * 4 * 1.380649e-23 * 290 * 50 * conv_emf * conv_emf * 1e18
+let excess_nv2 = noise1.bb_nv * noise1.bb_nv + sw_noise_nv * sw_noise_nv
+let nf_dsb_db = 10 * log10(1 + excess_nv2 / source_nv2)
+print sw_noise_nv nf_dsb_db
 
 * SATURATION MARGIN
 * Vds - Vdsat of the signal-path, mirror-output and CMFB transistors

@@ -41,7 +41,7 @@ vmix_cm mix_cm 0 0.5
 rmix_p mix_cm mix_p 75
 rmix_n mix_cm mix_n 75
 
-xfb mix_p mix_n sum_p sum_n net_p net_n rst vdd 0 bb_fb
+xfb mix_p mix_n sum_p sum_n net_p net_n rst mix_cm vdd 0 bb_fb
 xota sum_n sum_p out_p out_n vocm ib_ota ib_cmfb pd vdd 0 bb_ota
 
 * loop probes

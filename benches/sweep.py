@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Recorded runs of the tone bench at typical on edited copies of the project.
+"""Recorded runs on edited copies of the project.
 
-angle: the conduction-angle sweep of the vb_lo offset resistor (with the blocker too).
-step:  the tone bench at a 60 ps and a 19.9 ps maximum step.
+angle:   the conduction-angle sweep of the vb_lo offset resistor (with the blocker too).
+step:    the tone bench at a 60 ps and a 19.9 ps maximum step.
+carrier: the blocker bench at its two worst corners over the levers of the carrier analysis.
 """
 import re
 import shutil
@@ -22,19 +23,20 @@ def copy(name, edit):
     folder = WORK / name
     if folder.exists():
         shutil.rmtree(folder)
-    for part in ("cells", "benches", "signoff", "logic"):
+    for part in ("cells", "benches", "signoff", "logic", "layout"):
         shutil.copytree(ROOT / part, folder / part)
-    shutil.copytree(ROOT / "build" / "logic", folder / "build" / "logic")
+    for part in ("logic", "gds"):
+        shutil.copytree(ROOT / "build" / part, folder / "build" / part)
     edit(folder)
     return folder
 
 
-def simulate(folder, bench):
-    result = subprocess.run(["signoff", "sim", "signoff/demod.toml", bench, "--corner", "tt",
+def simulate(folder, bench, corner="tt"):
+    result = subprocess.run(["signoff", "sim", "signoff/demod.toml", bench, "--corner", corner,
                              "--samples", "0"], cwd=folder, capture_output=True, text=True)
     # a missed row still exits non-zero, so the figures line decides whether the run gave values
     line = next((line for line in result.stdout.splitlines()
-                 if line.startswith(f"{bench} tt:")), None)
+                 if line.startswith(f"{bench} {corner}:")), None)
     figures = {} if line is None else dict(
         (key, float(value)) for key, value in
         re.findall(r"(\w+)=(-?[\d.]+(?:e[-+]?\d+)?)", line.split(":", 1)[1]))
@@ -90,8 +92,99 @@ def step():
               f" difference {coarse[name] - fine[name]:+.3f}")
 
 
+# CARRIER LEVERS
+CARRIER_CORNERS = ("ss_cold", "ss_hot")
+OLD_OTA = "784c7c3"          # the OTA before its sinks and top sources were degenerated
+
+
+def edit_text(path, old, new):
+    text = path.read_text()
+    if text.count(old) != 1:
+        raise RuntimeError(f"{path}: expected one '{old}'")
+    path.write_text(text.replace(old, new))
+
+
+def drop_lines(path, prefix):
+    lines = path.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith(prefix)]
+    if len(kept) == len(lines):
+        raise RuntimeError(f"{path}: no line starts with {prefix}")
+    path.write_text("".join(kept))
+
+
+def old_ota(folder):
+    text = subprocess.run(["git", "show", f"{OLD_OTA}:cells/bb_ota.spice"], cwd=ROOT,
+                          capture_output=True, text=True, check=True).stdout
+    (folder / "cells" / "bb_ota.spice").write_text(text)
+
+
+def roff(length):
+    def edit(folder):
+        path = folder / "cells" / "bias_gen.spice"
+        text, offsets = OFFSET_LINE.subn(lambda m: m.group(1) + f"{length:g}", path.read_text())
+        text, lows = LOW_LINE.subn(lambda m: m.group(1) + f"{STRING_SQUARES - length:g}", text)
+        if (offsets, lows) != (1, 1):
+            raise RuntimeError("bias_gen.spice has no single roff and rlow line to edit")
+        path.write_text(text)
+    return edit
+
+
+def lo_level(scale):
+    def edit(folder):
+        edit_text(folder / "benches" / "chain.py", '"v_lo": 1.0,', f'"v_lo": {scale:g},')
+    return edit
+
+
+CARRIER_LEVERS = [
+    ("as designed", lambda folder: None),
+    ("no common-mode hold capacitors", lambda folder: drop_lines(folder / "cells" / "bb_fb.spice", "xccm_")),
+    ("no mix-node DC resistors", lambda folder: drop_lines(folder / "cells" / "bb_fb.spice", "xrdc_")),
+    ("neither (the first cut's mix node)", lambda folder: (
+        drop_lines(folder / "cells" / "bb_fb.spice", "xccm_"),
+        drop_lines(folder / "cells" / "bb_fb.spice", "xrdc_"))),
+    ("OTA of the first cut", old_ota),
+    ("narrower conduction, roff 11.3 squares", roff(11.3)),
+    ("LO 2 dB stronger (gate swing)", lo_level(1.259)),
+    ("LO 2 dB weaker (gate swing)", lo_level(0.794)),
+]
+
+
+def carrier():
+    def variant(job):
+        number, (label, edit) = job
+        folder = copy(f"carrier_{number}", edit)
+        figures = []
+        for corner in CARRIER_CORNERS:
+            # a run that breaks its slope bound or fails is recorded as such, not dropped
+            try:
+                figures.append(simulate(folder, "blocker", corner))
+            except RuntimeError as error:
+                reason = next((line for line in str(error).splitlines() if "blocker" in line), "failed")
+                figures.append({"failed": reason.strip()})
+        return figures
+
+    # each blocker run takes five cores, so two variants run at a time
+    with ThreadPoolExecutor(2) as pool:
+        rows = list(pool.map(variant, enumerate(CARRIER_LEVERS)))
+    heading = " | ".join(f"{corner} aligned I / Q (dB)" for corner in CARRIER_CORNERS)
+    print(f"| Lever | {heading} | worst (dB) | reference gain I / Q (dB) |")
+    print("|---|" + "---|" * (len(CARRIER_CORNERS) + 2))
+    failures = []
+    for (label, _), figures in zip(CARRIER_LEVERS, rows):
+        cells = " | ".join("failed" if "failed" in f else f"{f['drop_i5_db']:.2f} / {f['drop_q5_db']:.2f}"
+                           for f in figures)
+        measured = [f for f in figures if "failed" not in f]
+        worst = f"{max(f['drop_db'] for f in measured):.2f}" if measured else "failed"
+        gains = f"{measured[0]['gain_ref_i_db']:.2f} / {measured[0]['gain_ref_q_db']:.2f}" if measured else ""
+        print(f"| {label} | {cells} | {worst} | {gains} |")
+        failures += [f"{label}, {corner}: {f['failed']}" for corner, f in zip(CARRIER_CORNERS, figures)
+                     if "failed" in f]
+    for failure in failures:
+        print(f"failed: {failure}")
+
+
 if __name__ == "__main__":
-    runs = {"angle": angle, "step": step}
+    runs = {"angle": angle, "step": step, "carrier": carrier}
     if len(sys.argv) != 2 or sys.argv[1] not in runs:
-        sys.exit("usage: sweep.py angle|step")
+        sys.exit("usage: sweep.py angle|step|carrier")
     runs[sys.argv[1]]()

@@ -1,4 +1,4 @@
-.subckt bb_fb mix_p mix_n sum_p sum_n out_p out_n rst vdd vss
+.subckt bb_fb mix_p mix_n sum_p sum_n out_p out_n rst vcm vdd vss
 
 * RESET INPUT
 xmrn1 rstb rst vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
@@ -6,8 +6,18 @@ xmrp1 rstb rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436
 xmrn2 rsti rstb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
 xmrp2 rsti rstb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
 
-* HOLD CAPACITOR
+* HOLD CAPACITORS
 xchold mix_p mix_n sky130_fd_pr__cap_mim_m3_1 W=83.5 L=83.5  $ 14 pF for the 2 fLO ripple
+* The mix nodes' common mode is held as well as their difference. Left free, it carries the
+* carrier's 2 fLO into the OTA's input pair and drifts with the rectified switch current.
+xccm_p mix_p vss sky130_fd_pr__cap_mim_m3_1 W=63 L=63  $ 8 pF, common-mode hold
+xccm_n mix_n vss sky130_fd_pr__cap_mim_m3_1 W=63 L=63  $ 8 pF, common-mode hold
+
+* MIX NODE DC
+* 10 kohm to vcm_rf per side pins the mix nodes' DC, which the quads alone set only through
+* switches that are barely on; 20 kohm across the pair costs 0.1 dB against the quad's source.
+xrdc_p mix_p vcm vss sky130_fd_pr__res_high_po W=1 L=31.5
+xrdc_n mix_n vcm vss sky130_fd_pr__res_high_po W=1 L=31.5
 
 * INPUT AND FEEDBACK CAPACITORS
 xcin_p mix_p sum_p sky130_fd_pr__cap_mim_m3_1 W=80.5 L=80.5  $ 13 pF, 13 Cf

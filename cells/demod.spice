@@ -12,11 +12,11 @@ xquad_q rf_p rf_n lq_p lq_n mq_p mq_n vss mixer_quad
 
 * BASEBAND, I
 * sum_p feeds the inverting input so that Cf closes negative feedback
-xfb_i mi_p mi_n si_p si_n bbi_p bbi_n bb_rst vdd vss bb_fb
+xfb_i mi_p mi_n si_p si_n bbi_p bbi_n bb_rst vcm_rf vdd vss bb_fb
 xota_i si_n si_p bbi_p bbi_n vocm ib_ota_i ib_cmfb_i pd vdd vss bb_ota
 
 * BASEBAND, Q
-xfb_q mq_p mq_n sq_p sq_n bbq_p bbq_n bb_rst vdd vss bb_fb
+xfb_q mq_p mq_n sq_p sq_n bbq_p bbq_n bb_rst vcm_rf vdd vss bb_fb
 xota_q sq_n sq_p bbq_p bbq_n vocm ib_ota_q ib_cmfb_q pd vdd vss bb_ota
 
 * WIRE LOAD ESTIMATE

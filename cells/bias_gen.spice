@@ -25,8 +25,6 @@ xmci ib_cmfb_i ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.5
 xmcq ib_cmfb_q ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp1 pg ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp2 pg ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmf1 vcm_rf ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmf2 vcm_rf ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS MIRROR INTO THE GATE BIAS STRING
 xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -41,8 +39,24 @@ xrlow vb_lo vss vss sky130_fd_pr__res_high_po W=1 L=172
 xcvb vb_lo vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20  $ 0.8 pF: 55 ns with the string, so vb_lo settles well inside the reset
 
 * SWITCH REPLICA FOLLOWER
-* same device and length as the quad switches, at the same source level and body
-xmrep vdd g vcm_rf vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* same device and length as the quad switches, at the same source level and body; it drives
+* only the buffer's reference input, so that the RF load cannot pull it
+xmrep vdd g vrep vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmf1 vrep ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror unit, 10 uA of the replica bias
+xmf2 vrep ng vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror unit, 10 uA of the replica bias
+
+* RF COMMON-MODE BUFFER
+* vcm_rf follows vrep. A copy of the replica sources the charging current and an NMOS sink
+* under feedback takes the overshoot, so the RF and mix capacitance cannot hold vcm_rf away.
+xmbt bt pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA tail, half of the pg diode
+xmba ba vcm_rf bt bt sky130_fd_pr__pfet_01v8_lvt L=2 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ lvt keeps the tail saturated at 0.3 V inputs
+xmbb by vrep bt bt sky130_fd_pr__pfet_01v8_lvt L=2 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ lvt keeps the tail saturated at 0.3 V inputs
+xmla ba ba vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load, 5 uA
+xmlb by ba vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load, 5 uA
+xmsnk vcm_rf by vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ four loads wide, so it sinks the copy's 20 uA at balance
+xmsrc vdd g vcm_rf vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 ad=1.45 as=1.45 pd=10.6 ps=10.6  $ copy of the replica, 20 uA at the same Vgs
+xcby by vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10  $ 0.2 pF dominant pole, about 60 degrees of margin even with the RF pins unloaded
+xmbyoff by pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ sink held off in power-down
 xcvcm vcm_rf vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 
 * RF INPUT BIAS

@@ -36,7 +36,7 @@ CROSSINGS = {
 # FIGURES PER BENCH
 FIGURES = {
     "baseband": ["headroom_mv", "sat_margin_mv", "low_edge_khz", "high_edge_mhz", "bb_noise_nv"],
-    "stability": ["pm_diff_deg", "pm_cm_deg"],
+    "stability": ["pm_diff_deg", "pm_cm_deg", "pm_vcm_deg"],
     "wakeup": ["wake_us", "bias_us", "ipd_ua"],
     "quad": ["ron_ohm"],
     "rccr": ["iq_phase_deg", "split_db"],

@@ -93,8 +93,9 @@ def step():
 
 
 # CARRIER LEVERS
-CARRIER_CORNERS = ("ss_cold", "ss_hot")
+CARRIER_CORNERS = ("ss_cold", "ff_hot")
 OLD_OTA = "784c7c3"          # the OTA before its sinks and top sources were degenerated
+FOLLOWER_BIAS = "9de07a7"    # bias_gen with vcm_rf taken from the replica follower, before the buffer
 
 
 def edit_text(path, old, new):
@@ -118,6 +119,18 @@ def old_ota(folder):
     (folder / "cells" / "bb_ota.spice").write_text(text)
 
 
+def follower_bias(folder):
+    text = subprocess.run(["git", "show", f"{FOLLOWER_BIAS}:cells/bias_gen.spice"], cwd=ROOT,
+                          capture_output=True, text=True, check=True).stdout
+    (folder / "cells" / "bias_gen.spice").write_text(text)
+
+
+def hold(width):
+    def edit(folder):
+        edit_text(folder / "cells" / "bb_fb.spice", "cap_mim_m3_1 W=83.5 L=83.5", f"cap_mim_m3_1 W={width:g} L={width:g}")
+    return edit
+
+
 def roff(length):
     def edit(folder):
         path = folder / "cells" / "bias_gen.spice"
@@ -131,7 +144,8 @@ def roff(length):
 
 def lo_level(scale):
     def edit(folder):
-        edit_text(folder / "benches" / "chain.py", '"v_lo": 1.0,', f'"v_lo": {scale:g},')
+        edit_text(folder / "benches" / "chain.py", '"ph_car": 0, "f_rf": 917e6, "v_lo": 1.0,',
+                  f'"ph_car": 0, "f_rf": 917e6, "v_lo": {scale:g},')
     return edit
 
 
@@ -142,6 +156,9 @@ CARRIER_LEVERS = [
     ("neither (the first cut's mix node)", lambda folder: (
         drop_lines(folder / "cells" / "bb_fb.spice", "xccm_"),
         drop_lines(folder / "cells" / "bb_fb.spice", "xrdc_"))),
+    ("differential hold halved, 7 pF", hold(59)),
+    ("no differential hold (common-mode hold only)", lambda folder: drop_lines(folder / "cells" / "bb_fb.spice", "xchold")),
+    ("vcm_rf from the replica follower, no buffer", follower_bias),
     ("OTA of the first cut", old_ota),
     ("narrower conduction, roff 11.3 squares", roff(11.3)),
     ("LO 2 dB stronger (gate swing)", lo_level(1.259)),

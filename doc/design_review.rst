@@ -79,7 +79,7 @@ fix that is in the design, and the run or test that covers it. No limit was ease
      - moderate
      - bias and reset run together; the bias settles inside the first half of the reset
      - wake_up at every corner; bias_settle (vb_lo and vcm_rf within 1 mV by 0.95 us after
-       enable) at every corner, not met yet and listed as pending
+       enable) at every corner, met since vcm_rf has its own buffer (see CR5)
    * - R1
      - the blocker bench aligned the carrier with I only, so the weaker Q switches never carried
        its DC
@@ -93,3 +93,72 @@ fix that is in the design, and the run or test that covers it. No limit was ease
      - serious
      - Rf Cf placed for a low edge of at most 25 kHz at typical
      - baseband bench rows bb_low_edge_tt, bb_low_edge, bb_high_edge at every corner
+
+Review of the changed baseband and bias
+---------------------------------------
+
+The mix nodes' common-mode hold and DC tie, the degenerated OTA, the vcm_rf buffer and the
+noise-figure estimate were reviewed as a change of architecture, from the specification and the
+changed plan alone, by hand analysis. Each line below gives the case as found, the fix or the
+reason for none, and the run that covers it. Figures from runs name the command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - the -5 dBm carrier still costs more than 1 dB on the changed circuit, and a load model of
+       the mix node predicted more loss from the added capacitance and ties (7.4 dB at ss_cold)
+     - serious
+     - the proposed re-split was run at tt (`signoff sim signoff/demod.toml blocker --corner tt`
+       on copies): half the differential hold 2.79 dB, no differential hold 2.47 dB, half the
+       hold with 40 kohm ties 2.87 dB, half the common-mode hold 2.73 dB, against 2.58 dB as
+       built, so the load model does not hold and the split is kept. The built circuit gives 2.50
+       to 2.65 dB at the four corners, with no history-dependent state left. blocker_drop stays
+       pending with three recorded attempts in the design failures. Runs from both histories
+       (carrier before and after release) were not made.
+     - blocker bench at every corner, `make sweep-carrier`
+   * - CR2
+     - the DSB noise-figure estimate carries the source with a fixed 4.4 dB conversion, higher
+       than the plan's budget of 2 dB, and could hide a miss at the hot corners
+     - serious
+     - the constant is measured, not budgeted: the lowest over the corners of tone gain less
+       baseband gain at 2 MHz. The baseband bench's input noise is referred to the mix-node
+       source, so the Cin and Cf loading is already in it. The estimate prints 12.2, 10.3, 13.9
+       and 13.9 dB at tt, ss_cold, ss_hot and ff_hot (`signoff sim signoff/demod.toml baseband`),
+       and a project row holds it under 16 dB. Noise of the other channel through the shared RF
+       node is not in the estimate and is left to the model.
+     - baseband bench: nf_dsb_estimate at every corner; noise_figure (model, not built yet)
+   * - CR3
+     - enable falls while the reader's LO and carrier run on; the output clamp drags the mix
+       and RF nodes down through Cin while the gates still carry vb_lo plus the LO, which could
+       put more than 1.95 V between a gate and the lower of its source and drain
+     - moderate
+     - none yet. No bench drops enable with the LO running, so the case is open and was not run.
+     - not covered; the gate rows cover the enabled state only
+   * - CR4
+     - the degeneration resistors under the folding sinks leave the NMOS stack little room under
+       vocm
+     - moderate
+     - the saturation margin row reads every OTA device, the NMOS stack included: 83.3, 60.4,
+       47.8 and 68.0 mV at tt, ss_cold, ss_hot and ff_hot. The crossings at 1.62 V and 85 C are
+       in the crossings table of the README
+     - baseband bench: saturation_margin at every corner; `make crossings`
+   * - CR5
+     - the vcm_rf buffer is a new feedback loop with no stability figure
+     - moderate
+     - the stability bench measures its loop with the chain's load and with the RF pins open, the
+       lighter load being the worse: 57.0, 56.5, 62.8 and 59.5 degrees at tt, ss_cold, ss_hot and
+       ff_hot (`signoff sim signoff/demod.toml stability`)
+     - stability bench: stability_vcm (at least 45 degrees) at every corner
+   * - CR6
+     - the ties and the common-mode hold cost gain and a little I/Q phase without a carrier, and
+       pass about 11 uA of the carrier's rectified current through the I switches
+     - minor
+     - within the rows. The conversion gain and phase rows hold at every corner and in mismatch
+     - tone bench at every corner and its mismatch run

@@ -64,8 +64,22 @@ on copies of the project.
   current. Not kept: 60 uA more supply for a bound still missed.
 - **Also tried:** RF bias resistors of 2.5 kohm per side settle faster, but the -5 dBm carrier
   then cost 7.4 dB at typical on the channel in quadrature with it, against 0.97 dB with 5 kohm.
-- **State:** unmet, listed in signoff/pending with its figure. A class-AB common-mode buffer for
-  vcm_rf, or the OTA outputs held near vocm in power-down, are the next candidates.
+- **State then:** unmet. It was met later by the fix in the next entry.
+
+## Bias settling met with a vcm_rf buffer
+
+- **What failed:** with 8 pF common-mode hold capacitors on the mix nodes (see the carrier entries
+  below) the RF common mode had even more load, and `signoff sim signoff/demod.toml wakeup
+  --corner tt` gave bias_us 1.94 us.
+- **Cause:** as above. The replica follower drove the whole RF and mix capacitance through its
+  own 1/gm (about 1.6 kohm) and sank only its bias current, while the OTA outputs, released from
+  vdd, dragged the mix nodes down through Cin.
+- **Fix:** the replica now sets only a reference node, vrep. A copy of the replica sources into
+  vcm_rf and an NMOS sink under a PMOS-pair loop takes the rest, so vcm_rf follows vrep closely.
+  The OTA outputs are held at vss in power-down, so their rise to vocm lifts the mix nodes the way
+  the RF bias moves them. bias_us fell to 0.76 to 0.84 us at the four corners (0.763 us at tt,
+  0.973 us at tt and 85 C), and the supply at typical rose by 31 uA to 1.409 mA. The new loop
+  has its own row, stability_vcm, in the stability bench.
 
 ## Gain drop under the carrier, before the real baseband existed
 
@@ -98,3 +112,82 @@ bb_ota, so no figure here is a signed-off one), at typical:
   so the 0.4 pF line charged through megohms.
 - **Fix:** lvt devices in that pass gate (2 um NMOS, 4 um PMOS). At ss_cold the wake-up fell to
   0.88 us and the bias settling to 1.66 us.
+
+## OTA noise above the plan
+
+- **What failed:** the baseband bench's `.noise` gave 5.2 to 6.2 nV/rtHz at 2 MHz against the
+  plan's 3.0 nV/rtHz at 27 C.
+- **Cause:** a `.noise` breakdown at tt ranked the folding sinks first, then the input pair, the
+  CMFB sinks, the top PMOS sources and the NMOS cascodes. The kit's NMOS show about twice the
+  long-channel thermal noise (gamma near 2).
+- **Fix:** the folding sinks and the top sources were degenerated with kit resistors (800 ohm and
+  0.2 V under each sink, 6.3 kohm and 0.25 V over each top source). The bench then gave 3.75,
+  2.85, 4.55 and 4.68 nV/rtHz at tt, ss_cold, ss_hot and ff_hot (`signoff sim
+  signoff/demod.toml baseband` at each corner). Five failures were met on the way:
+  - The baseband bench reads each device's Vds and Vdsat by a path that holds its model name,
+    so a device moved to another model dropped out and the margin figure could not be formed.
+    The paths were changed with the models.
+  - The cascode level transistor xmbm3 sat in triode at ss_cold. A new line, vbl from its own
+    wide diode, fixed it.
+  - With wide sinks the differential phase margin fell to 65 degrees. The sinks were narrowed
+    (W/L 4.7, moderate inversion over the resistor).
+  - The CMFB sinks entered triode at the hot corners. They were given light degeneration
+    (2.5 kohm).
+  - `m=` on res_high_po places the resistor's parasitic capacitance differently in plain ngspice
+    than in signoff's hsa mode. Resistor units are repeated instead.
+  - The outputs sat 36 to 53 mV above vocm. The CMFB sinks were made 9:8 to the CMFB diodes,
+    which centres them within 30 mV.
+
+## Layout of the switching core
+
+Each was met in the checks of the drawn blocks (quad.toml, rccr.toml, inject.toml) and fixed in
+layout/core.py, except the last:
+
+- **psdm.1 at the corners of the tap rings:** the select layers of the ring's strips met at the
+  corners. The side strips now stop short of the top and bottom strips, under one select box per
+  side.
+- **Magic LU.2 in inject:** the NMOS switches had no substrate tap near enough. A tap strip was
+  placed beside them.
+- **Unequal LO and RF track coupling:** the p and n tracks saw different neighbours. The track
+  order is now mirrored about the centre of each block.
+- **Injection isolation 37.5 dB:** the keyed-over-idle coupling row of inject asks for 38 dB. The
+  tracks of the switched nodes ran beside the RF pins. With vss shields between the LO side and
+  the RF pins it gave 48.9 dB at tt.
+- **RC-CR I/Q amplitude split, not fixed:** the drawn lo_rccr gives an I/Q amplitude split of
+  -1.28 dB at tt (split_db, printed by its own bench, with no row), from the wire capacitance of
+  the gate tracks, which loads the arms unequally. Its I/Q phase difference stays within its row
+  (89.99 degrees at tt).
+
+## Gain drop under the carrier, this pass
+
+Figures are the worst channel from `signoff sim signoff/demod.toml blocker --corner C` on copies
+of the project. The limit is 1 dB.
+
+- **What failed:** the first cut lost 1.06 dB at tt, 5.82 dB at ss_cold, 5.37 dB at ss_hot and
+  4.59 dB at ff_hot. Runs were history-dependent: the channel in quadrature with the carrier fell
+  either into a state with strong 4 and 6 MHz products and a 6 to 8 dB drop, or into one of 1.2 to
+  2.3 dB.
+- **Cause found:** doc/carrier_analysis.md gives the figures. In the quad whose LO is in
+  quadrature with the carrier, the carrier peaks at commutation. The RF pins swing about 0.2 V
+  peak per side against gate swings of 0.56 V (I arm) and 0.71 V (Q arm) at ss_cold, so the
+  complementary switches overlap far longer and the carrier's current through them rises from
+  almost none to a large part of a milliampere. Rectification pulls the mix-node common mode down
+  by about 45 mV. That common mode was held by nothing, at RF or at DC, and it carried the 2 fLO
+  common-mode ripple into the OTA's input pair.
+- **Attempt 1, the lower-noise OTA alone:** ss_cold 1.24 dB, tt 7.88 dB, ss_hot 4.32 dB, and the
+  tt and ss_hot runs broke the slope bound. Not a fix on its own.
+- **Attempt 2, the mix node's common mode held and tied:** 8 pF from each mix node to vss gave
+  2.00 dB at tt and 2.06 dB at ss_hot, but slowed the bias so that the slope bound broke. 10 kohm
+  from each mix node to vcm_rf alone gave 1.38 dB at tt, 2.63 dB at ss_cold and 6.47 dB at
+  ss_hot. Both together gave 1.67 dB at tt and 2.26 dB at ss_hot. A 20 kohm resistor across the
+  mix nodes instead gave 7.08 dB at tt. Both parts are kept.
+- **Attempt 3, vcm_rf buffered, and the hold split:** with the vcm_rf buffer of the bias entry
+  above, the four corners give 2.58 dB (tt), 2.65 dB (ss_cold), 2.50 dB (ss_hot) and 2.59 dB
+  (ff_hot). No corner is history-dependent any more, and every run meets its slope bound. Moving
+  the hold capacitance did not help at tt: half the differential hold 2.79 dB, no differential
+  hold 2.47 dB (ripple 18.8 mV), half the hold with 40 kohm ties 2.87 dB, half the common-mode
+  hold 2.73 dB.
+- **State:** unmet. The best figure over the four corners is 2.65 dB (ss_cold), against 5.82 dB
+  for the first cut. blocker_drop stays in signoff/pending with this figure, and the wider sweep
+  of levers is `make sweep-carrier` (README). An LO 2 dB stronger helps most of what is left
+  (see that table), so a larger gate swing at the weak RC-CR arm is the next lever.

@@ -34,7 +34,7 @@ clean:
 	rm -rf build
 
 # RECORDED RUNS, OUTSIDE CI
-.PHONY: sequence sweep-angle sweep-carrier step-check crossings picture
+.PHONY: sequence sweep-angle sweep-carrier step-check crossings blocker-mismatch picture
 sequence: all
 	signoff sim signoff/demod.toml sequence --corner tt --samples 0 --out build/sequence
 
@@ -43,6 +43,9 @@ sweep-angle: all
 
 sweep-carrier: all
 	$(PYTHON) benches/sweep.py carrier
+
+blocker-mismatch: all
+	signoff sim benches/mismatch.toml blocker --corner ss_cold --samples 10 -j 2 --out build/blocker_mismatch
 
 step-check: all
 	$(PYTHON) benches/sweep.py step

@@ -50,7 +50,7 @@ that signoff uses (sky130A, .option seed=1, no mismatch), with the res and cap c
 The cells are those that signoff simulates for each bench, with the drawn cells mixer_quad,
 lo_rccr and inject extracted by Magic (capacitance only). ipd_ua is taken at the crossing's own
 temperature. The limits are those of the rows that hold at every corner, and a figure marked
-(missed) misses its limit. bias_us is the project row bias_settle, which is still open.
+(missed) misses its limit. bias_us is the project row bias_settle.
 """
 
 

@@ -191,3 +191,16 @@ of the project. The limit is 1 dB.
   for the first cut. blocker_drop stays in signoff/pending with this figure, and the wider sweep
   of levers is `make sweep-carrier` (README). An LO 2 dB stronger helps most of what is left
   (see that table), so a larger gate swing at the weak RC-CR arm is the next lever.
+
+## CMFB reference out of saturation at ff, 1.62 V and 85 C
+
+- **What failed:** `make crossings` gave a saturation margin of -4.7 mV at ff, 1.62 V, 85 C with
+  res and cap low, and -21.4 mV with res and cap high. The device was xmcref, the CMFB pair's
+  reference side.
+- **Cause:** at 1.62 V vocm is only 0.54 V, so the CMFB tail sits low, while the 2.8 kohm under
+  each CMFB diode lifts vcmfb by 56 mV (more with res high) into cref's drain.
+- **Fix:** the degeneration of the CMFB diodes and sinks was halved (1.4 and 1.25 kohm, the 9:8
+  ratio kept). The baseband deck at those two crossings then gave +22.4 and +7.1 mV, the four
+  corners were unchanged (83.3, 61.4, 47.8 and 68.0 mV), and the input noise rose by under 1%.
+  Removing the degeneration altogether gave +59 and +2.0 mV, since the NMOS cascodes then limit
+  with res high.

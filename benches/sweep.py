@@ -144,8 +144,8 @@ def roff(length):
 
 def lo_level(scale):
     def edit(folder):
-        edit_text(folder / "benches" / "chain.py", '"ph_car": 0, "f_rf": 917e6, "v_lo": 1.0,',
-                  f'"ph_car": 0, "f_rf": 917e6, "v_lo": {scale:g},')
+        edit_text(folder / "benches" / "chain.py", '"v_rf": TONE_EMF, "f_rf": 917e6, "v_lo": 1.0,',
+                  f'"v_rf": TONE_EMF, "f_rf": 917e6, "v_lo": {scale:g},')
     return edit
 
 
@@ -166,7 +166,7 @@ CARRIER_LEVERS = [
 ]
 
 
-def carrier():
+def carrier(*numbers):
     def variant(job):
         number, (label, edit) = job
         folder = copy(f"carrier_{number}", edit)
@@ -176,18 +176,21 @@ def carrier():
             try:
                 figures.append(simulate(folder, "blocker", corner))
             except RuntimeError as error:
-                reason = next((line for line in str(error).splitlines() if "blocker" in line), "failed")
+                lines = str(error).splitlines()
+                reason = next((line for line in lines if re.search(r"exceeds|not measured|error", line, re.I)),
+                              next((line for line in lines if "blocker" in line), "failed"))
                 figures.append({"failed": reason.strip()})
         return figures
 
     # each blocker run takes five cores, so two variants run at a time
     with ThreadPoolExecutor(2) as pool:
-        rows = list(pool.map(variant, enumerate(CARRIER_LEVERS)))
+        chosen = [(int(n), CARRIER_LEVERS[int(n)]) for n in numbers] or list(enumerate(CARRIER_LEVERS))
+        rows = list(pool.map(variant, chosen))
     heading = " | ".join(f"{corner} aligned I / Q (dB)" for corner in CARRIER_CORNERS)
     print(f"| Lever | {heading} | worst (dB) | reference gain I / Q (dB) |")
     print("|---|" + "---|" * (len(CARRIER_CORNERS) + 2))
     failures = []
-    for (label, _), figures in zip(CARRIER_LEVERS, rows):
+    for (_, (label, _)), figures in zip(chosen, rows):
         cells = " | ".join("failed" if "failed" in f else f"{f['drop_i5_db']:.2f} / {f['drop_q5_db']:.2f}"
                            for f in figures)
         measured = [f for f in figures if "failed" not in f]
@@ -202,6 +205,6 @@ def carrier():
 
 if __name__ == "__main__":
     runs = {"angle": angle, "step": step, "carrier": carrier}
-    if len(sys.argv) != 2 or sys.argv[1] not in runs:
-        sys.exit("usage: sweep.py angle|step|carrier")
-    runs[sys.argv[1]]()
+    if len(sys.argv) < 2 or sys.argv[1] not in runs or (sys.argv[2:] and sys.argv[1] != "carrier"):
+        sys.exit("usage: sweep.py angle|step|carrier [lever numbers]")
+    runs[sys.argv[1]](*sys.argv[2:])

@@ -45,16 +45,20 @@ def simulate(folder, bench, corner="tt"):
     return figures
 
 
+def roff(length):
+    def edit(folder):
+        path = folder / "cells" / "bias_gen.spice"
+        text, offsets = OFFSET_LINE.subn(lambda m: m.group(1) + f"{length:g}", path.read_text())
+        text, lows = LOW_LINE.subn(lambda m: m.group(1) + f"{STRING_SQUARES - length:g}", text)
+        if (offsets, lows) != (1, 1):
+            raise RuntimeError("bias_gen.spice has no single roff and rlow line to edit")
+        path.write_text(text)
+    return edit
+
+
 def angle():
     def variant(length):
-        def edit(folder):
-            path = folder / "cells" / "bias_gen.spice"
-            text, offsets = OFFSET_LINE.subn(lambda m: m.group(1) + f"{length:g}", path.read_text())
-            text, lows = LOW_LINE.subn(lambda m: m.group(1) + f"{STRING_SQUARES - length:g}", text)
-            if (offsets, lows) != (1, 1):
-                raise RuntimeError("bias_gen.spice has no single roff and rlow line to edit")
-            path.write_text(text)
-        folder = copy(f"angle_{length:g}", edit)
+        folder = copy(f"angle_{length:g}", roff(length))
         return length, simulate(folder, "tone"), simulate(folder, "blocker")
 
     lengths = [2.2, 11.3, 22.6, 45.2]
@@ -128,17 +132,6 @@ def follower_bias(folder):
 def hold(width):
     def edit(folder):
         edit_text(folder / "cells" / "bb_fb.spice", "cap_mim_m3_1 W=83.5 L=83.5", f"cap_mim_m3_1 W={width:g} L={width:g}")
-    return edit
-
-
-def roff(length):
-    def edit(folder):
-        path = folder / "cells" / "bias_gen.spice"
-        text, offsets = OFFSET_LINE.subn(lambda m: m.group(1) + f"{length:g}", path.read_text())
-        text, lows = LOW_LINE.subn(lambda m: m.group(1) + f"{STRING_SQUARES - length:g}", text)
-        if (offsets, lows) != (1, 1):
-            raise RuntimeError("bias_gen.spice has no single roff and rlow line to edit")
-        path.write_text(text)
     return edit
 
 

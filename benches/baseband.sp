@@ -84,9 +84,9 @@ print bb_noise_nv
 * DSB NOISE FIGURE ESTIMATE
 * Source noise of the 50 ohm port at 290 K in both sidebands, carried to the mix nodes by the
 * conversion from the available source voltage, against the baseband's input noise and the
-* switch path's own noise at the corner's temperature. The conversion is the lowest over the
-* four corners in make check (tone less baseband gain, 4.4 dB), a constant until the model
-* takes it from block runs.
+* switch path's own noise at the corner's temperature. The conversion, 4.4 dB, is a constant
+* under the lowest over the four corners (tone gain less baseband gain, 5.1 dB at ss_cold), until
+* the model takes it from block runs.
 let bb_nv = bb_noise_nv
 noise v(sw_p, sw_n) vsw_cm lin 2 2e6 2.1e6
 setplot noise3

@@ -127,11 +127,11 @@ reason for none, and the run that covers it. Figures from runs name the command.
      - the DSB noise-figure estimate carries the source with a fixed 4.4 dB conversion, higher
        than the plan's budget of 2 dB, and could hide a miss at the hot corners
      - serious
-     - the constant is measured, not budgeted: the lowest over the corners of tone gain less
-       baseband gain at 2 MHz. The baseband bench's input noise is referred to the mix-node
-       source, so the Cin and Cf loading is already in it. The estimate prints 12.2, 10.3, 13.9
-       and 13.9 dB at tt, ss_cold, ss_hot and ff_hot (`signoff sim signoff/demod.toml baseband`),
-       and a project row holds it under 16 dB. Noise of the other channel through the shared RF
+     - the constant comes from the circuit, not the budget: it sits under the lowest tone gain
+       less baseband gain at 2 MHz over the corners (5.1 dB at ss_cold in `make check`). The
+       baseband bench's input noise is referred to the mix-node source, so the Cin and Cf
+       loading is already in it. The estimate gives 12.3, 10.3, 14.0 and 13.9 dB at tt,
+       ss_cold, ss_hot and ff_hot (`make check`), and a project row holds it under 16 dB. Noise of the other channel through the shared RF
        node is not in the estimate and is left to the model.
      - baseband bench: nf_dsb_estimate at every corner; noise_figure (model, not built yet)
    * - CR3

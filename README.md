@@ -45,50 +45,81 @@ enabled reruns the settle sequence.
 
 ## Results
 
-Every figure below comes from the schematic (transistors, kit resistors and capacitors, junction
-areas and estimated wire loads), none from the model, which is not built yet. The main table is
-the whole sign-off, `make check` (`signoff run signoff/demod.toml`) on the sources of this commit,
-which ended SIGNOFF OPEN. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap
-high), ss_hot (ss, 1.62 V, 85 C, res and cap low), ff_hot (ff, 1.98 V, 85 C, res and cap low).
+The main table is the whole sign-off, `make check` (`signoff run` on each configuration in
+`signoff/`), on the sources of this commit. demod ended SIGNOFF OPEN, and quad, rccr and inject
+ended SIGNOFF PASS. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high),
+ss_hot (ss, 1.62 V, 85 C, res and cap low), ff_hot (ff, 1.98 V, 85 C, res and cap low). No figure
+comes from the model, which is not built yet.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | State |
-|---|---|---|---|---|---|---|
-| conv_gain, function_tt (dB, worst channel) | at least 18 | 27.51 | 26.25 | 27.42 | 28.04 | met |
-| iq_phase (deg) | within 5 | 0.39 | 0.17 | 0.48 | 0.81 | met |
-| iq_phase_mismatch, mean -3 sigma to mean +3 sigma of 10 samples (deg) | within 5 | -0.79 to 1.49 | -2.28 to 1.99 | | | met |
-| blocker_drop, -5 dBm carrier (dB) | at most 1 | 1.06 | 5.82 | 5.37 | 4.59 | open |
-| blocker_drop_0dbm, stretch (dB) | at most 1 | 5.90 | 6.26 | 7.25 | 7.47 | missed |
-| loopback error (dB) | within 1 | +0.25 | +0.13 | -0.44 | +0.07 | met |
-| wake_up (us) | at most 5 | 1.15 | 0.88 | 1.16 | 1.20 | met |
-| supply_current (mA) | at most 1.5 at tt | 1.30 | | | | met |
-| pd_current at 85 C, stretch (uA) | at most 1 | 0.048 | 0.007 | 0.007 | 0.39 | met |
-| stability_diff (deg) | at least 60 | 79.3 | 73.6 | 72.1 | 81.6 | met |
-| stability_cm (deg) | at least 45 | 66.7 | 66.4 | 67.3 | 68.4 | met |
-| gate_peak (V) | at most 1.95 | 1.73 | 1.80 | 1.67 | 1.75 | met |
-| gate_source_peak (V) | at most 1.95 | 1.48 | 1.48 | 1.55 | 1.49 | met |
-| blocker_ripple (mV) | at most 20 | 6.5 | 7.2 | 6.9 | 7.0 | met |
-| bias_settle (us) | at most 0.95 | 1.72 | 1.66 | 1.68 | 1.70 | open |
-| tail_headroom (mV) | at least 100 | 471 | 205 | 317 | 722 | met |
-| saturation_margin (mV) | at least 0 | 105 | 118 | 79 | 70 | met |
-| bb_low_edge, bb_low_edge_tt (kHz) | at most 40, at most 25 at tt | 21.2 | 17.8 | 27.4 | 26.0 | met |
-| bb_high_edge (MHz) | at least 3 | 7.7 | 8.4 | 7.6 | 7.2 | met |
+The source column says what was simulated. "Extracted core" means the whole chain with the drawn
+mixer_quad, lo_rccr and inject taken from their Magic extraction (capacitance only) and bias_gen,
+bb_fb and bb_ota as schematics with junction areas and estimated wire loads; signoff's report
+calls these figures "on the schematic" because three blocks have no layout. "Schematic" means
+benches that contain no drawn block.
 
-The rows below the stability rows are the project's own, from the design review. The model's
-rows and the sequencer's bench, reset test and flow are not built yet. Every open row stands in
-`signoff/pending` with its reason, and `doc/failures.md` keeps each failure met on the way, with
-its cause and fix.
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | State |
+|---|---|---|---|---|---|---|---|
+| conv_gain, function_tt (dB, worst channel) | at least 18 | 27.83 | 26.73 | 28.10 | 28.43 | extracted core | met |
+| iq_phase (deg) | within 5 | 0.12 | 0.44 | 0.07 | 0.30 | extracted core | met |
+| iq_phase_mismatch, mean -3 sigma to mean +3 sigma of 10 samples (deg) | within 5 | -1.67 to 2.19 | -3.25 to 4.53 | | | extracted core | met |
+| blocker_drop, -5 dBm carrier (dB) | at most 1 | 2.59 | 2.65 | 2.50 | 2.59 | extracted core | open |
+| blocker_drop_0dbm, stretch (dB) | at most 1 | 6.20 | 6.48 | 6.77 | 6.08 | extracted core | missed |
+| loopback error (dB) | within 1 | -0.17 | -0.63 | -0.51 | -0.07 | extracted core | met |
+| wake_up (us) | at most 5 | 0.82 | 0.80 | 0.76 | 0.77 | schematic | met |
+| supply_current (mA) | at most 1.5 at tt | 1.409 | | | | schematic | met |
+| pd_current at 85 C, stretch (uA) | at most 1 | 0.057 | 0.010 | 0.010 | 0.43 | schematic | met |
+| stability_diff (deg) | at least 60 | 76.7 | 71.7 | 68.3 | 79.0 | schematic | met |
+| stability_cm (deg) | at least 45 | 74.7 | 75.7 | 74.8 | 74.4 | schematic | met |
+| gate_peak (V) | at most 1.95 | 1.72 | 1.79 | 1.57 | 1.64 | extracted core | met |
+| gate_source_peak (V) | at most 1.95 | 1.25 | 1.40 | 1.27 | 1.16 | extracted core | met |
+| blocker_ripple (mV) | at most 20 | 4.8 | 5.2 | 4.7 | 4.9 | extracted core | met |
+| tail_headroom (mV) | at least 100 | 497 | 230 | 345 | 752 | schematic | met |
+| saturation_margin (mV) | at least 0 | 83.3 | 61.4 | 47.8 | 68.0 | schematic | met |
+| bb_low_edge, bb_low_edge_tt (kHz) | at most 40, at most 25 at tt | 21.1 | 17.4 | 27.7 | 26.0 | schematic | met |
+| bb_high_edge (MHz) | at least 3 | 8.2 | 9.1 | 8.0 | 7.5 | schematic | met |
+| bias_settle (us) | at most 0.95 | 0.76 | 0.94 | 0.81 | 0.81 | schematic | met |
+| stability_vcm (deg) | at least 45 | 57.0 | 56.5 | 62.8 | 59.5 | extracted core | met |
+| nf_dsb_estimate (dB) | at most 16 | 12.3 | 10.3 | 14.0 | 13.9 | schematic | met |
+| quad: switch_on_resistance (ohm) | at most 180 | 108.5 | 108.4 | 150.9 | 106.4 | extracted quad | met |
+| rccr: iq_phase_difference (deg) | 87 to 93 | 89.99 | 90.46 | 89.46 | 89.48 | extracted RC-CR | met |
+| inject: on_off_ratio (dB) | at least 38 | 48.9 | 45.3 | 43.3 | 50.7 | extracted inject | met |
+
+The rows from gate_peak down to nf_dsb_estimate are the project's own, from the design review
+(doc/design_review.rst), and the last three belong to the drawn blocks' own configurations. The
+model's rows and the sequencer's bench, reset test and flow are not built yet. Every open row
+stands in `signoff/pending` with its reason, and `doc/failures.md` keeps each failure met on the
+way, with its cause and fix. The planted faults are caught: the feedback capacitors of bb_fb a
+tenth of their width miss bb_high_edge, and the quad's m3 drains on the wrong track fail LVS.
+
+bias_settle holds at ss_cold by 8 ns only, and the I/Q phase in mismatch at ss_cold by 0.47
+degrees. blocker_drop is unmet at every corner. Its analysis is doc/carrier_analysis.md and its
+attempts are in doc/failures.md.
 
 Figures that the same run printed with no row of their own:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| baseband input noise at 2 MHz, .noise (nV/rtHz) | 5.21 | 4.26 | 6.02 | 6.18 |
-| baseband gain at 2 MHz (dB) | 21.7 | 21.8 | 21.5 | 21.7 |
-| OTA supply (mA, each) | 0.61 | 0.60 | 0.61 | 0.62 |
-| vb_lo, vcm_rf (V) | 1.07, 0.47 | 1.09, 0.40 | 0.91, 0.30 | 0.99, 0.49 |
-| switch conduction angle (deg) | 180 | 180 | 182 | 182 |
+| baseband input noise at 2 MHz, .noise (nV/rtHz) | 3.81 | 2.90 | 4.62 | 4.75 |
+| noise of the switch path, two switches in series (nV/rtHz) | 1.75 | 1.53 | 2.27 | 1.90 |
+| baseband gain at 2 MHz (dB) | 21.69 | 21.62 | 21.67 | 21.70 |
+| OTA supply (mA, each) | 0.652 | 0.634 | 0.648 | 0.665 |
+| vb_lo, vcm_rf (V) | 1.070, 0.469 | 1.095, 0.399 | 0.915, 0.301 | 0.992, 0.491 |
+| LO swing at the I and Q gates, peak to peak (V) | 1.12, 1.30 | 0.96, 1.40 | 1.33, 1.18 | 1.33, 1.18 |
+| switch conduction angle (deg) | 179 | 178 | 180 | 180 |
+
+The noise-figure estimate carries the 50 ohm source at 290 K in both sidebands to the mix nodes
+with a fixed 4.4 dB, under the lowest conversion of this run (tone gain less baseband gain,
+5.1 dB at ss_cold), and adds the baseband's input noise and the switch path's noise at the
+corner's temperature. It is an estimate from `.noise`, since ngspice has no periodic noise
+analysis, and the model's noise_figure row is still open.
+
+The drawn core (`make picture`), with the two quads, the RC-CR network and the injection pair:
+
+![Drawn core](doc/core.png)
 
 ### Recorded runs
+
+These two were run on the first cut, before the baseband and bias changes of this version.
 
 The tone bench at typical with a maximum step of 60 ps and of 19.9 ps (`make step-check`; a
 step of exactly 20 ps stops ngspice with "timestep too small" at the clock's fall at 93.75 ns):
@@ -115,6 +146,85 @@ between the replica's gate and vb_lo. The string's total length is held, so vcm_
 Narrower windows raise the gain, but the carrier then takes the overdrive, so the design keeps the
 smallest offset, 2.2 squares (about 22 mV).
 
+### Carrier sweep
+
+The blocker bench at its two worst corners over the levers of the carrier analysis
+(doc/carrier_analysis.md), each on an edited copy of the project (`make sweep-carrier`). Each cell
+gives the worst channel with the carrier aligned with I, then with Q. The reference gain is the
+run without carrier at ss_cold. The first nine rows come from the whole sweep on the circuit before
+the CMFB degeneration was halved. The LO rows were then run again with the blocker's LO edited as
+meant (`python3 benches/sweep.py carrier 0 9 10 3`, on this circuit), since the whole sweep had
+varied the loopback's LO by mistake, and gave the same "as designed" figures to the last digit.
+
+| Lever | ss_cold, carrier on I / Q (dB) | ff_hot, carrier on I / Q (dB) | Worst (dB) | Reference gain I / Q (dB) |
+|---|---|---|---|---|
+| as designed | 1.76 / 2.65 | 2.59 / 2.14 | 2.65 | 26.73 / 27.60 |
+| no common-mode hold capacitors | 1.85 / 8.33 | 5.27 / 6.98 | 8.33 | 26.73 / 27.60 |
+| no mix-node DC resistors | 1.94 / 2.86 | 2.78 / 2.33 | 2.86 | 26.88 / 27.72 |
+| neither (the first cut's mix node) | failed (whole sweep); 1.91 / 8.51 (second run) | 5.45 / 7.25; 5.73 / 7.25 | 8.51 | 26.89 / 27.73 |
+| differential hold halved, 7 pF | 1.83 / 2.24 | 2.67 / 2.62 | 2.67 | 26.75 / 27.62 |
+| no differential hold (common-mode hold only) | 1.82 / 2.70 | 2.40 / 2.17 | 2.70 | 26.78 / 27.65 |
+| vcm_rf from the replica follower, no buffer | 1.73 / 2.63 | 2.44 / 2.14 | 2.63 | 26.73 / 27.60 |
+| OTA of the first cut | 1.67 / 2.70 | 2.35 / 2.14 | 2.70 | 26.93 / 27.78 |
+| narrower conduction, roff 11.3 squares | 3.50 / 3.12 | 2.74 / 2.44 | 3.50 | 27.95 / 28.73 |
+| LO 2 dB stronger (gate swing) | 0.94 / 1.57 | 1.83 / 1.82 | 1.83 | 25.64 / 26.56 |
+| LO 2 dB weaker (gate swing) | failed | 3.15 / 3.72 | 3.72 | 29.33 / 29.17 |
+
+"failed" means that the bench gave no figure: the run at ss_cold stopped in its measurement
+(measure.py), and the whole sweep's reason for the other was not kept. The common-mode hold is
+the part that matters: without it the channel in quadrature loses 7 to 8.5 dB. Once it is there,
+moving the differential hold, the ties, the vcm_rf buffer or the OTA changes the drop by a few
+tenths of a dB. Only the gate swing moves it far: 2 dB more LO takes the worst case from 2.65 to
+1.83 dB, at a cost of 1.1 dB of gain.
+
+### Crossings
+
+Each block's shortest bench at the crossings that the four corners leave out (`make crossings`,
+940 s, on this circuit). Res and cap are set apart from a header of the project's own, since
+signoff's corners move them together.
+
+| Crossing | Process | vdd (V) | Temperature (C) | Res | Cap |
+|---|---|---|---|---|---|
+| ss_cold_rlow_clow | ss | 1.62 | -40 | low | low |
+| ff_hot_1v62_rlow_clow | ff | 1.62 | 85 | low | low |
+| ff_hot_1v62_rhigh_chigh | ff | 1.62 | 85 | high | high |
+| tt_rhigh_clow | tt | 1.8 | 27 | high | low |
+| tt_rlow_chigh | tt | 1.8 | 27 | low | high |
+| ss_cold_rhigh_clow | ss | 1.62 | -40 | high | low |
+| ff_hot_rlow_chigh | ff | 1.98 | 85 | low | high |
+
+| Figure | Limit | ss_cold_rlow_clow | ff_hot_1v62_rlow_clow | ff_hot_1v62_rhigh_chigh | tt_rhigh_clow | tt_rlow_chigh | ss_cold_rhigh_clow | ff_hot_rlow_chigh |
+|---|---|---|---|---|---|---|---|---|
+| baseband.headroom_mv | at least 100 | 228.8 | 491 | 491.2 | 497.9 | 496.2 | 230.3 | 751.7 |
+| baseband.sat_margin_mv | at least 0 | 78.59 | 22.35 | 7.584 | 82.97 | 71.75 | 61.44 | 68.04 |
+| baseband.low_edge_khz | at most 40 | 30.05 | 25.26 | 12.09 | 20.69 | 22.11 | 22.11 | 20.52 |
+| baseband.high_edge_mhz | at least 3 | 10.7 | 7.152 | 6.983 | 8.803 | 7.625 | 10.66 | 6.482 |
+| baseband.bb_noise_nv |  | 3.105 | 4.878 | 4.708 | 3.789 | 3.867 | 2.959 | 4.653 |
+| stability.pm_diff_deg | at least 60 | 67.98 | 76.02 | 81.42 | 75.98 | 77.24 | 69.14 | 81 |
+| stability.pm_cm_deg | at least 45 | 72.72 | 77.26 | 85.88 | 74.86 | 74.83 | 74.61 | 75.5 |
+| stability.pm_vcm_deg | at least 45 | 61 | 67.21 | 56.58 | 57.4 | 59.09 | 57.53 | 58.67 |
+| wakeup.wake_us | at most 5 | 0.639 | 0.8936 | 1.275 | 0.9402 | 0.6655 | 0.7962 | 0.704 |
+| wakeup.bias_us | at most 0.95 | 0.7449 | 0.8274 | **1.205** (missed) | **0.9664** (missed) | 0.7981 | 0.8602 | 0.8269 |
+| wakeup.ipd_ua |  | 0.0001569 | 0.2503 | 0.25 | 0.002709 | 0.002709 | 0.0001569 | 0.4271 |
+| quad.ron_ohm | at most 180 | 108.4 | 106.4 | 106.4 | 108.5 | 108.5 | 108.4 | 106.4 |
+| rccr.iq_phase_deg | 87 to 93 | 89.4 | 89.48 | 90.56 | 89.7 | 90.25 | 89.63 | 90.28 |
+| rccr.split_db |  | 1.467 | 0.9539 | -3.794 | -1.215 | -1.044 | -0.9734 | -1.322 |
+| inject.on_off_db | at least 38 | 45.33 | 46.42 | 46.4 | 48.87 | 48.84 | 45.33 | 50.66 |
+| loopback.error_db | -1 to 1 | 0.1121 | -0.5592 | **-5.276** (missed) | **-1.366** (missed) | 0.8941 | **-1.217** (missed) | 0.7848 |
+
+Each bench ran once per crossing with the drawn cells extracted (capacitance only), no mismatch
+and seed 1, and ipd_ua is taken at the crossing's own temperature. Three cases miss and stand in
+`signoff/pending`: the loopback where res and cap move apart (-1.37 and -1.22 dB), which the
+RC replica of DR5 cannot cancel; the loopback at ff, 1.62 V and 85 C with res and cap high
+(-5.28 dB), where the RC-CR's I/Q split reaches -3.79 dB and whose cause is not found yet; and
+the bias settling at that crossing and at tt with res high and cap low (1.205 and 0.966 us). The
+saturation margin at ff and 1.62 V missed before the CMFB degeneration was halved (-4.7 and
+-21.4 mV in the run before this one) and now holds.
+
+### Blocker in mismatch
+
+MISMATCH_PLACEHOLDER
+
 ## Building and checking
 
 The project needs `signoff`, this machine's sign-off command, as well as ngspice 45, Icarus
@@ -127,31 +237,34 @@ make check     # builds the sequencer, then runs signoff run whole on each confi
 make test      # tests of the measurement scripts
 ```
 
-`make` alone builds the co-simulated sequencer, `make sim` runs the tone bench at typical and
-prints its figures, and `.ci/run` does all of it from a clean clone. `make sequence`,
-`make step-check` and `make sweep-angle` are the recorded runs, outside CI.
+`make` alone builds the co-simulated sequencer and the GDS of the drawn core (`make layout`,
+from layout/core.py), `make sim` runs the tone bench at typical and prints its figures, and
+`.ci/run` does all of it from a clean clone. The recorded runs outside CI are `make sequence`,
+`make step-check`, `make sweep-angle`, `make sweep-carrier`, `make crossings` and
+`make blocker-mismatch`. `make picture` renders doc/core.png.
 
-Bench times, one corner, measured while the four corners ran at once on the 8-core machine:
+Bench times at tt, read from the run folders of the last `make check`, which ran with the blocker
+mismatch run beside it on the 8-core machine, so each is slower than alone:
 
 | Bench | ngspice runs | Time |
 |---|---|---|
-| tone | 1 transient of 3.7 us at 60 ps | 80 s |
-| blocker | 6 transients, 5 of them at once | 320 s |
-| loopback | 2 transients at once | 70 s |
-| wakeup | 2 transients (27 C and 85 C) | 8 s |
-| stability | 1 AC | 2 s |
+| tone | 1 transient of 3.7 us at 60 ps | 459 s |
+| blocker | 6 transients, 5 of them at once | 824 s |
+| loopback | 2 transients at once | 338 s |
+| wakeup | 2 transients (27 C and 85 C) | 33 s |
+| stability | 1 AC run of the stage copies, the chain and bias_gen alone | 16 s |
 | baseband | AC, .noise and operating point | 2 s |
 
-The whole of `.ci/run` on a clean clone, with an empty HOME and nothing else running, took
-9 min 39 s (spec group 574 s) and, on the last run before this note, 9 min 8 s.
+CI_TIME_PLACEHOLDER
 
 ## Layout of the sources
 
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit per block: mixer_quad, lo_rccr, inject, bb_fb, bb_ota, bias_gen, and demod above them |
+| `layout/` | core.py, the klayout.db script that draws mixer_quad, lo_rccr and inject |
 | `logic/` | rx_seq.sv and the co-simulation wrapper |
-| `benches/` | ngspice decks, the shared bench networks, chain.py (benches of several transients) and measure.py (the fits) |
-| `signoff/` | demod.toml, the locked demod.limits.toml and the pending list |
-| `tests/` | tests of measure.py; `tests/cases/` holds the decks that they run |
-| `doc/` | design review table and design failures |
+| `benches/` | ngspice decks, the shared bench networks, chain.py (benches of several transients), measure.py (the fits), sweep.py and crossings.py (recorded runs) and mismatch.toml (the blocker mismatch run) |
+| `signoff/` | demod.toml, quad.toml, rccr.toml, inject.toml, the locked demod.limits.toml and the pending list |
+| `tests/` | tests of measure.py; `tests/cases/` holds the decks that they run, `tests/faults/` the planted faults |
+| `doc/` | design review table, design failures, the carrier analysis and the drawn core's picture |

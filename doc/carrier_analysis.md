@@ -36,7 +36,7 @@ their sources, the Vgs of the replica at 20 uA less 22 mV.
 - **So the carrier's current flows through the switches.** The RF bias resistors (5 kohm per
   side) are far above the switch path, so the RF pins carry the carrier at the level that the
   switches' resistance, in series with a near short, gives it: 0.50 V differential peak at
-  ss_cold, where the quad's on-resistance row reads 151 ohm per switch.
+  ss_cold, where the quad's on-resistance row reads 108 ohm per switch.
 - **The carrier's RF swing is of the order of the weak gate swing.** Each RF pin moves 0.18 V
   below and 0.32 to 0.36 V above vcm_rf, against 0.46 to 0.50 V of swing on the I gates. The
   switches' conductance is then set by the carrier as much as by the LO, and the wanted sideband

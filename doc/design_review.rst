@@ -94,6 +94,64 @@ fix that is in the design, and the run or test that covers it. No limit was ease
      - Rf Cf placed for a low edge of at most 25 kHz at typical
      - baseband bench rows bb_low_edge_tt, bb_low_edge, bb_high_edge at every corner
 
+Findings of the first cut's carrier runs
+----------------------------------------
+
+Runs of the first cut's blocker decks, made on copies of the project, gave these findings before
+the baseband and bias were changed. Each keeps the tag of the line above that it bears on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR2-a
+     - the drop is a compression of the wanted sideband plus a carrier-made image, not a bias
+       drift: one channel drops by up to 5.8 dB while the other can rise
+     - serious
+     - the mix nodes' common mode is held and tied to vcm_rf, and vcm_rf is buffered; the
+       history-dependent 6 to 8 dB state is gone, and the drop is 2.50 to 2.65 dB at every corner
+       (`make check`), still over the 1 dB limit
+     - blocker bench at every corner; blocker_drop pending with its attempts
+   * - R1-a
+     - the channel in quadrature with the carrier is the one that drops, even with the other
+       quad removed
+     - serious
+     - the analysis gives the figures of both alignments at ss_cold; the bench runs both
+       alignments at every corner
+     - doc/carrier_analysis.md; blocker bench (drop_i5_db, drop_q5_db)
+   * - DR2-b
+     - the hold capacitor's loading of the mix node decides the drop, and its removal raised the
+       2 fLO ripple far over the blocker_ripple row
+     - serious
+     - the common-mode hold is what matters: without it the quadrature channel loses 7 to 8.5 dB;
+       with it the differential hold can be halved or removed for a few tenths of a dB
+     - `make sweep-carrier`; blocker_ripple at every corner
+   * - DR9-a
+     - the weak RC-CR arm swings 0.56 V at ss_cold against 0.23 V of RF swing per side, and the
+       carrier widens that quad's conduction
+     - serious
+     - not fixed. An LO 2 dB stronger takes the worst drop from 2.65 to 1.83 dB at a cost of
+       1.1 dB of gain, so a larger weak-arm swing is the next lever
+     - `make sweep-carrier` (LO rows); gate_peak at every corner
+   * - DR3-a
+     - the two quads on one RF node cost 4.8 dB of gain against one quad alone
+     - moderate
+     - not fixed in this version. conv_gain holds 26.7 dB at its worst corner against 18 dB, and
+       the model is to carry the loss
+     - conv_gain at every corner; model_gain (model, not built yet)
+   * - DR4-a
+     - the OTA's input noise was 5.2 to 6.2 nV/rtHz against 3.0 to 3.55 in the plan
+     - serious
+     - folding sinks and top sources degenerated with kit resistors: 3.81, 2.90, 4.62 and
+       4.75 nV/rtHz at tt, ss_cold, ss_hot and ff_hot (`make check`), with the supply at
+       1.409 mA; the DSB estimate stays under 16 dB at every corner
+     - baseband bench: nf_dsb_estimate at every corner; noise_figure (model, not built yet)
+
 Review of the changed baseband and bias
 ---------------------------------------
 

@@ -5,6 +5,7 @@ angle:   the conduction-angle sweep of the vb_lo offset resistor (with the block
 step:    the tone bench at a 60 ps and a 19.9 ps maximum step.
 carrier: the blocker bench at its two worst corners over the levers of the carrier analysis.
 """
+import os
 import re
 import shutil
 import subprocess
@@ -17,6 +18,7 @@ WORK = ROOT / "build" / "sweep"
 OFFSET_LINE = re.compile(r"^(xroff g vb_lo vss sky130_fd_pr__res_high_po W=1 L=)(\S+)", re.MULTILINE)
 LOW_LINE = re.compile(r"^(xrlow vb_lo vss vss sky130_fd_pr__res_high_po W=1 L=)(\S+)", re.MULTILINE)
 STRING_SQUARES = 174.2       # roff plus rlow lengths, held so that vcm_rf stays put
+LAYOUT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
 
 def copy(name, edit):
@@ -135,6 +137,20 @@ def hold(width):
     return edit
 
 
+def switch_width(width):
+    def edit(folder):
+        edit_text(folder / "layout" / "core.py", "SWITCH_W = 15.0", f"SWITCH_W = {width:g}")
+        path = folder / "cells" / "mixer_quad.spice"
+        text = path.read_text()
+        if text.count(" W=15 nf=3 ") != 4:
+            raise RuntimeError(f"{path}: expected four switches of W=15")
+        path.write_text(text.replace(" W=15 nf=3 ", f" W={width:g} nf=3 "))
+        # the chain simulates the drawn quad, so its GDS is drawn again
+        subprocess.run([LAYOUT_PYTHON, "layout/core.py", "build/gds"], cwd=folder, check=True,
+                       capture_output=True)
+    return edit
+
+
 def lo_level(scale):
     def edit(folder):
         edit_text(folder / "benches" / "chain.py", '"v_rf": TONE_EMF, "f_rf": 917e6, "v_lo": 1.0,',
@@ -156,6 +172,9 @@ CARRIER_LEVERS = [
     ("narrower conduction, roff 11.3 squares", roff(11.3)),
     ("LO 2 dB stronger (gate swing)", lo_level(1.259)),
     ("LO 2 dB weaker (gate swing)", lo_level(0.794)),
+    ("wider conduction, roff 0.5 squares", roff(0.5)),
+    ("narrower switches, 10 um", switch_width(10)),
+    ("wider switches, 22.5 um", switch_width(22.5)),
 ]
 
 

@@ -197,8 +197,12 @@ reason for none, and the run that covers it. Figures from runs name the command.
        and RF nodes down through Cin while the gates still carry vb_lo plus the LO, which could
        put more than 1.95 V between a gate and the lower of its source and drain
      - moderate
-     - none yet. No bench drops enable with the LO running, so the case is open and was not run.
-     - not covered; the gate rows cover the enabled state only
+     - none needed at ss_cold (res and cap high, the binding corner of the gate rows). The blocker
+       deck of that corner was run once with the carrier on Q and enable dropped at 2.5 us while
+       the LO and carrier ran on: the highest gate voltage over the lower of a switch's source and
+       drain was 1.58 V after the drop (1.26 V before it), and the highest gate voltage 1.79 V,
+       against 1.95 V. The other corners were not run
+     - that one run, outside CI; the gate rows cover the enabled state only
    * - CR4
      - the degeneration resistors under the folding sinks leave the NMOS stack little room under
        vocm

@@ -204,3 +204,12 @@ of the project. The limit is 1 dB.
   corners were unchanged (83.3, 61.4, 47.8 and 68.0 mV), and the input noise rose by under 1%.
   Removing the degeneration altogether gave +59 and +2.0 mV, since the NMOS cascodes then limit
   with res high.
+
+## The carrier sweep's LO rows varied the wrong bench
+
+- **What failed:** in the first whole `make sweep-carrier`, the rows with the LO 2 dB stronger
+  and 2 dB weaker gave exactly the figures of the design as it is.
+- **Cause:** chain.py holds one parameter set for the blocker and one for the loopback, and the
+  sweep's edit matched the loopback's LO amplitude.
+- **Fix:** the edit now matches the blocker's parameter set, and `benches/sweep.py carrier` takes
+  lever numbers, so the two rows were run again beside the design as it is (README).

@@ -155,6 +155,11 @@ run without carrier at ss_cold. The first nine rows come from the whole sweep on
 the CMFB degeneration was halved. The LO rows were then run again with the blocker's LO edited as
 meant (`python3 benches/sweep.py carrier 0 9 10 3`, on this circuit), since the whole sweep had
 varied the loopback's LO by mistake, and gave the same "as designed" figures to the last digit.
+The last three rows came from a third run (`python3 benches/sweep.py carrier 11 12 13`), in which
+the switch width was changed in the drawn quad (its GDS drawn again) and in its schematic alike.
+Two levers of the analysis were not run: a gate bias that follows each quad's own mix-node common
+mode, which needs a new bias circuit, and a higher-impedance RC-CR, which needs the bench's LO
+L-match designed again for each case.
 
 | Lever | ss_cold, carrier on I / Q (dB) | ff_hot, carrier on I / Q (dB) | Worst (dB) | Reference gain I / Q (dB) |
 |---|---|---|---|---|
@@ -169,13 +174,18 @@ varied the loopback's LO by mistake, and gave the same "as designed" figures to 
 | narrower conduction, roff 11.3 squares | 3.50 / 3.12 | 2.74 / 2.44 | 3.50 | 27.95 / 28.73 |
 | LO 2 dB stronger (gate swing) | 0.94 / 1.57 | 1.83 / 1.82 | 1.83 | 25.64 / 26.56 |
 | LO 2 dB weaker (gate swing) | failed | 3.15 / 3.72 | 3.72 | 29.33 / 29.17 |
+| wider conduction, roff 0.5 squares | 1.64 / 2.56 | 2.58 / 2.08 | 2.58 | 26.50 / 27.39 |
+| narrower switches, 10 um | 1.92 / 2.62 | 2.31 / 1.97 | 2.62 | 27.91 / 28.61 |
+| wider switches, 22.5 um | 1.60 / 2.35 | 2.51 / 2.14 | 2.51 | 25.14 / 26.23 |
 
 "failed" means that the bench gave no figure: the run at ss_cold stopped in its measurement
 (measure.py), and the whole sweep's reason for the other was not kept. The common-mode hold is
 the part that matters: without it the channel in quadrature loses 7 to 8.5 dB. Once it is there,
 moving the differential hold, the ties, the vcm_rf buffer or the OTA changes the drop by a few
-tenths of a dB. Only the gate swing moves it far: 2 dB more LO takes the worst case from 2.65 to
-1.83 dB, at a cost of 1.1 dB of gain.
+tenths of a dB, as do wider conduction and the switch width in either direction, while narrower
+conduction makes it worse (3.50 dB). Only the
+gate swing moves it far: 2 dB more LO takes the worst case from 2.65 to 1.83 dB, at a cost of
+1.1 dB of gain.
 
 ### Crossings
 
@@ -223,7 +233,22 @@ saturation margin at ff and 1.62 V missed before the CMFB degeneration was halve
 
 ### Blocker in mismatch
 
-MISMATCH_PLACEHOLDER
+The blocker bench over ten mismatch samples at ss_cold, its worst corner (`make
+blocker-mismatch`, 46 min 41 s beside other runs; the target exits non-zero because the rows
+miss). The nominal run gave 2.65 dB.
+
+| Figure | Least | Greatest | Sigma |
+|---|---|---|---|
+| drop, worst channel (dB) | 2.25 | 2.75 | 0.14 |
+| drop, carrier on I (dB) | 1.59 | 1.81 | 0.08 |
+| drop, carrier on Q (dB) | 2.25 | 2.75 | 0.14 |
+| reference gain I (dB) | 23.51 | 26.97 | 1.04 |
+| reference gain Q (dB) | 26.66 | 27.74 | 0.37 |
+| 2 fLO ripple at the OTA gates (mV) | 5.12 | 5.33 | 0.08 |
+
+Mismatch moves the drop by a few tenths of a dB, so it does not change the picture. The spread of
+the I channel's gain without carrier (one sample at 23.5 dB) is wider than the tone bench's
+mismatch run suggests, and is still 5.5 dB above the 18 dB row.
 
 ## Building and checking
 

@@ -179,13 +179,12 @@ L-match designed again for each case.
 | wider switches, 22.5 um | 1.60 / 2.35 | 2.51 / 2.14 | 2.51 | 25.14 / 26.23 |
 
 "failed" means that the bench gave no figure: the run at ss_cold stopped in its measurement
-(measure.py), and the whole sweep's reason for the other was not kept. The common-mode hold is
-the part that matters: without it the channel in quadrature loses 7 to 8.5 dB. Once it is there,
-moving the differential hold, the ties, the vcm_rf buffer or the OTA changes the drop by a few
-tenths of a dB, as do wider conduction and the switch width in either direction, while narrower
-conduction makes it worse (3.50 dB). Only the
-gate swing moves it far: 2 dB more LO takes the worst case from 2.65 to 1.83 dB, at a cost of
-1.1 dB of gain.
+(measure.py), and the whole sweep's reason for the other was not kept. The common-mode hold is the
+part that matters: without it the channel in quadrature loses 7 to 8.5 dB. Once it is there, moving
+the differential hold, the ties, the vcm_rf buffer or the OTA changes the drop by a few tenths of a
+dB, as do wider conduction and the switch width in either direction, while narrower conduction
+makes it worse (3.50 dB). Only the gate swing moves it far: 2 dB more LO takes the worst case from
+2.65 to 1.83 dB, at a cost of 1.1 dB of gain.
 
 ### Crossings
 

@@ -279,7 +279,9 @@ mismatch run beside it on the 8-core machine, so each is slower than alone:
 | stability | 1 AC run of the stage copies, the chain and bias_gen alone | 16 s |
 | baseband | AC, .noise and operating point | 2 s |
 
-CI_TIME_PLACEHOLDER
+The whole of `.ci/run` on a clean clone of this version, with an empty HOME and nothing else
+running, took 21 min 20 s (demod's spec group 1249 s) and ended with demod SIGNOFF OPEN and quad,
+rccr and inject SIGNOFF PASS.
 
 ## Layout of the sources
 

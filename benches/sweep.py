@@ -104,10 +104,10 @@ OLD_OTA = "784c7c3"          # the OTA before its sinks and top sources were deg
 FOLLOWER_BIAS = "9de07a7"    # bias_gen with vcm_rf taken from the replica follower, before the buffer
 
 
-def edit_text(path, old, new):
+def edit_text(path, old, new, count=1):
     text = path.read_text()
-    if text.count(old) != 1:
-        raise RuntimeError(f"{path}: expected one '{old}'")
+    if text.count(old) != count:
+        raise RuntimeError(f"{path}: expected {count} of '{old}'")
     path.write_text(text.replace(old, new))
 
 
@@ -119,16 +119,12 @@ def drop_lines(path, prefix):
     path.write_text("".join(kept))
 
 
-def old_ota(folder):
-    text = subprocess.run(["git", "show", f"{OLD_OTA}:cells/bb_ota.spice"], cwd=ROOT,
-                          capture_output=True, text=True, check=True).stdout
-    (folder / "cells" / "bb_ota.spice").write_text(text)
-
-
-def follower_bias(folder):
-    text = subprocess.run(["git", "show", f"{FOLLOWER_BIAS}:cells/bias_gen.spice"], cwd=ROOT,
-                          capture_output=True, text=True, check=True).stdout
-    (folder / "cells" / "bias_gen.spice").write_text(text)
+def committed(revision, cell):
+    def edit(folder):
+        text = subprocess.run(["git", "show", f"{revision}:cells/{cell}.spice"], cwd=ROOT,
+                              capture_output=True, text=True, check=True).stdout
+        (folder / "cells" / f"{cell}.spice").write_text(text)
+    return edit
 
 
 def hold(width):
@@ -140,11 +136,7 @@ def hold(width):
 def switch_width(width):
     def edit(folder):
         edit_text(folder / "layout" / "core.py", "SWITCH_W = 15.0", f"SWITCH_W = {width:g}")
-        path = folder / "cells" / "mixer_quad.spice"
-        text = path.read_text()
-        if text.count(" W=15 nf=3 ") != 4:
-            raise RuntimeError(f"{path}: expected four switches of W=15")
-        path.write_text(text.replace(" W=15 nf=3 ", f" W={width:g} nf=3 "))
+        edit_text(folder / "cells" / "mixer_quad.spice", " W=15 nf=3 ", f" W={width:g} nf=3 ", count=4)
         # the chain simulates the drawn quad, so its GDS is drawn again
         subprocess.run([LAYOUT_PYTHON, "layout/core.py", "build/gds"], cwd=folder, check=True,
                        capture_output=True)
@@ -167,8 +159,8 @@ CARRIER_LEVERS = [
         drop_lines(folder / "cells" / "bb_fb.spice", "xrdc_"))),
     ("differential hold halved, 7 pF", hold(59)),
     ("no differential hold (common-mode hold only)", lambda folder: drop_lines(folder / "cells" / "bb_fb.spice", "xchold")),
-    ("vcm_rf from the replica follower, no buffer", follower_bias),
-    ("OTA of the first cut", old_ota),
+    ("vcm_rf from the replica follower, no buffer", committed(FOLLOWER_BIAS, "bias_gen")),
+    ("OTA of the first cut", committed(OLD_OTA, "bb_ota")),
     ("narrower conduction, roff 11.3 squares", roff(11.3)),
     ("LO 2 dB stronger (gate swing)", lo_level(1.259)),
     ("LO 2 dB weaker (gate swing)", lo_level(0.794)),

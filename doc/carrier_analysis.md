@@ -10,7 +10,9 @@ figures that set the gain drop on the present circuit and the order in which the
 ss_cold (ss, 1.62 V, -40 C, res and cap high) is the corner where the weak RC-CR arm swings
 least. The figures come from the blocker bench's own decks at ss_cold (header, netlist and
 sources as `signoff sim signoff/demod.toml blocker --corner ss_cold` writes them), run again with
-probes on the RF pins, gates and mix nodes, over the last 0.3 us of the run. "Carrier on Q"
+probes on the RF pins, gates and mix nodes, over the last 0.3 us of the run. They were run
+before the CMFB degeneration of bb_ota was halved; `make check` on the committed circuit gives
+the same drops at ss_cold (1.76 and 2.65 dB). "Carrier on Q"
 is the run that aligns the carrier with the Q phase, so the I quad is in quadrature with it.
 
 | Figure | No carrier | Carrier on I | Carrier on Q |

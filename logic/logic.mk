@@ -8,3 +8,8 @@ logic: $(LOGIC_BUILD)/rx_seq.vvp
 $(LOGIC_BUILD)/rx_seq.vvp: $(LOGIC_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s rx_seq_cosim -o $@ $(LOGIC_SOURCES)
+
+# OPENROAD FLOW OF THE SEQUENCER
+.PHONY: flow
+flow:
+	$(PYTHON) logic/flow.py --dir build/flow

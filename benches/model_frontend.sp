@@ -1,5 +1,6 @@
 * Model block: the front end seen from the RF pins, with the quads held off
-* The run parameters v_rf f_rf v_car ph_car v_lo f_lo f_if f_usb_stop f_lsb_stop harmonics come first.
+* The run parameters v_rf f_rf v_car ph_car v_lo f_lo and the grid f_if f_usb_start f_usb_stop
+* f_lsb_start f_lsb_stop harmonics come first.
 
 .include benches/frontend.inc
 

@@ -17,11 +17,19 @@ xsw vcm_rf vcm_rf gate vss sw_p vcm_rf vss mixer_quad
 vdelta sw_p vcm_rf 1m
 vgate gate 0 0
 
+* the baseband load capacitors of the bench have no DC path here
+rtie_ip bbi_p 0 1g
+rtie_in bbi_n 0 1g
+rtie_qp bbq_p 0 1g
+rtie_qn bbq_n 0 1g
+
+* The switch's current at 1 mV is far below the bias tree's; at the default tolerances it is
+* lost in the solver's current error and reads negative at ss and -40 C
+.option reltol=1e-6 abstol=1e-15
+
 .control
 set num_threads=1
 set wr_singlescale
-* the sweep's first point is only converged from an operating point
-op
 dc vgate 0 2.2 0.01
 let g_s = -i(vdelta) / 1m
 wrdata switch_g.dat g_s

@@ -15,6 +15,7 @@ conductance g(t) with Fourier coefficients G_n couples them as (g v)_k = sum_j G
 import json
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -129,7 +130,7 @@ def parse_params(data):
 
 def load_params(path):
     try:
-        text = open(path).read()
+        text = Path(path).read_text()
     except OSError as error:
         raise ModelError(f"{path}: {error.strerror}") from None
     try:
@@ -250,6 +251,15 @@ class Chain:
         sidebands of 1/pi each."""
         current = self.params.injection * np.exp(1j * phase) / math.pi
         voltages = self.solve({1: current, -1: np.conj(current)})
+        return self.output(voltages, "i"), self.output(voltages, "q")
+
+    def tag(self, phase):
+        """IF outputs (I, Q) for a tag's reply at the port: a carrier at phase `phase`, amplitude
+        modulated at f_IF, whose two sidebands have half its EMF each. An ideal quadrature
+        receiver gives an RSS of I and Q equal to its single-sideband output."""
+        emf = 0.5 * np.exp(1j * phase)
+        voltages = self.solve({1: emf * self.norton_per_emf[self.centre + 1],
+                               -1: np.conj(emf) * self.norton_per_emf[self.centre - 1]})
         return self.output(voltages, "i"), self.output(voltages, "q")
 
     def adjoint(self, quad):

@@ -1,0 +1,206 @@
+import json
+import math
+import os
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
+
+import demod_model as model  # noqa: E402
+
+F_LO = 915e6
+F_IF = 2e6
+HARMONICS = 40
+SWING = 0.5
+BIAS = 1.0
+
+
+def ideal_data(r_on=10.0, load_ohms=None, hold=1e-9, swap_q=False, temp_c=27.0,
+               sidebands_only=False, baseband_noise=0.0):
+    """Parameters of an ideal quad pair on a stiff RF node: sine gates about BIAS, switches that
+    conduct 1/r_on above BIAS and nothing below, and a baseband of unit gain."""
+    frequencies = model.grid(F_LO, F_IF, HARMONICS)
+    voc = np.ones(len(frequencies), dtype=complex)
+    if sidebands_only:
+        voc[:] = 0
+        voc[HARMONICS + 1] = voc[HARMONICS - 1] = 1
+    zth = np.full(len(frequencies), 1e-6, dtype=complex)
+    admittance = 2j * math.pi * np.abs(frequencies) * hold + (1 / load_ohms if load_ohms else 0)
+    vg = np.linspace(0, 2, 4001)
+    g = np.where(vg > BIAS, 1 / r_on, 0.0)
+    q_phase = -90 if swap_q else 90
+
+    def gate(degrees):
+        value = SWING * np.exp(1j * math.radians(degrees))
+        return {"dc": BIAS, "harmonics": [model.pair(value)]}
+
+    return {
+        "f_lo": F_LO, "f_if": F_IF, "harmonics": HARMONICS, "temp_c": temp_c,
+        "frequencies": frequencies.tolist(),
+        "frontend": {"voc": [model.pair(v) for v in voc], "zth": [model.pair(v) for v in zth]},
+        "baseband": {"y_half": [model.pair(v) for v in admittance], "h_if": [1.0, 0.0],
+                     "noise_v_rthz": baseband_noise},
+        "switch": {"vg": vg.tolist(), "g": g.tolist()},
+        "gates": {"li_p": gate(0), "li_n": gate(180), "lq_p": gate(q_phase), "lq_n": gate(q_phase + 180)},
+        "injection": {"i_half": [1e-4, 0.0]},
+    }
+
+
+def chain_of(data):
+    return model.Chain(model.parse_params(data))
+
+
+class IdealQuad(unittest.TestCase):
+    def test_textbook_conversion(self):
+        # a 50% quad into a hold capacitor passes 2/pi of the RF difference, less the hold's
+        # own admittance at the IF against the switch; the gain is taken over the available
+        # source voltage, half the EMF
+        gain_i, gain_q, phase_error = model.conversion_gain(chain_of(ideal_data()))
+        switch = 1 / 10.0
+        hold = 2j * math.pi * F_IF * 1e-9
+        expected = 20 * math.log10(2 * 2 / math.pi * abs(switch / (switch + hold)))
+        self.assertAlmostEqual(gain_i, expected, delta=0.03)
+        self.assertAlmostEqual(gain_q, expected, delta=0.05)
+        self.assertAlmostEqual(phase_error, 0, delta=0.5)
+
+    def test_switch_resistance_against_load(self):
+        # the load R_L sees the switch in series: 2/pi R_L / (R_L + R_on)
+        for r_on, load in ((10.0, 10.0), (20.0, 10.0), (10.0, 40.0)):
+            gain_i, _, _ = model.conversion_gain(chain_of(ideal_data(r_on=r_on, load_ohms=load)))
+            hold = 2j * math.pi * F_IF * 1e-9
+            expected = 4 / math.pi * abs((1 / r_on) / (1 / r_on + 1 / load + hold))
+            self.assertAlmostEqual(gain_i, 20 * math.log10(expected), delta=0.1, msg=f"{r_on}, {load}")
+
+    def test_doubled_switch_resistance_is_seen(self):
+        nominal, _, _ = model.conversion_gain(chain_of(ideal_data(r_on=10, load_ohms=10)))
+        doubled, _, _ = model.conversion_gain(chain_of(ideal_data(r_on=20, load_ohms=10)))
+        self.assertGreater(nominal - doubled, 3.0)
+
+    def test_swapped_q_phase_is_seen(self):
+        _, _, nominal = model.conversion_gain(chain_of(ideal_data()))
+        _, _, swapped = model.conversion_gain(chain_of(ideal_data(swap_q=True)))
+        self.assertLess(abs(nominal), 0.5)
+        self.assertGreater(abs(swapped), 179)
+
+    def test_shared_node_loss(self):
+        # with a 100 ohm source the two quads load one RF node and the gain falls
+        data = ideal_data(r_on=10)
+        stiff, _, _ = model.conversion_gain(chain_of(data))
+        data["frontend"]["zth"] = [[100.0, 0.0]] * len(data["frontend"]["zth"])
+        soft, _, _ = model.conversion_gain(chain_of(data))
+        self.assertGreater(stiff - soft, 0.5)
+
+
+class NoiseFigure(unittest.TestCase):
+    def test_noiseless_chain(self):
+        # only the port's two sidebands: 0 dB whatever the corner's temperature, since the port
+        # stays at 290 K
+        for temp_c in (-40.0, 85.0):
+            chain = chain_of(ideal_data(sidebands_only=True, temp_c=temp_c))
+            figure, _ = model.noise_figure(chain, "i", 0.0)
+            self.assertAlmostEqual(figure, 0.0, delta=0.01)
+
+    def test_switch_noise_known_answer(self):
+        # each mix node sees r_on at every instant, so the difference carries 2 (4 k T r_on)
+        # against 2 (4 k T0 50) (2/pi)^2 from the port: equal at r_on = 200 / pi^2
+        r_on = 200 / math.pi**2
+        chain = chain_of(ideal_data(r_on=r_on, sidebands_only=True))
+        figure, parts = model.noise_figure(chain, "i", model.SOURCE_KELVIN)
+        self.assertAlmostEqual(figure, 10 * math.log10(2), delta=0.1)
+        hot, _ = model.noise_figure(chain, "i", 2 * model.SOURCE_KELVIN)
+        self.assertAlmostEqual(hot, 10 * math.log10(3), delta=0.1)
+
+    def test_baseband_noise_adds(self):
+        chain = chain_of(ideal_data(sidebands_only=True, baseband_noise=1e-9))
+        figure, parts = model.noise_figure(chain, "i", 0.0)
+        expected = 1 + 1e-18 / parts["source_main"]
+        self.assertAlmostEqual(figure, 10 * math.log10(expected), delta=0.01)
+
+
+class Loopback(unittest.TestCase):
+    def test_phase_independent_with_quadrature(self):
+        chain = chain_of(ideal_data())
+        errors = model.loopback_errors(chain, 1e-3, np.linspace(0, 2 * math.pi, 37))
+        self.assertLess(np.ptp(errors), 0.02)
+
+    def test_phase_dependent_without_quadrature(self):
+        # Q gates in phase with I: the RSS follows the carrier phase
+        data = ideal_data()
+        data["gates"]["lq_p"], data["gates"]["lq_n"] = data["gates"]["li_p"], data["gates"]["li_n"]
+        errors = model.loopback_errors(chain_of(data), 1e-3, np.linspace(0, 2 * math.pi, 37))
+        self.assertGreater(np.ptp(errors), 10)
+
+    def test_tag_rss_equals_single_sideband(self):
+        chain = chain_of(ideal_data())
+        gain_i, _, _ = model.conversion_gain(chain)
+        for phase in (0.3, 2.0, 4.5):
+            out_i, out_q = chain.tag(phase)
+            rss = 20 * math.log10(math.hypot(abs(out_i), abs(out_q)) / 0.5)
+            self.assertAlmostEqual(rss, gain_i, delta=0.02)
+        # at phase 0 the reply lands on I alone
+        out_i, out_q = chain.tag(0.0)
+        self.assertLess(abs(out_q), 0.01 * abs(out_i))
+
+    def test_power_mean(self):
+        for first, second in ((20.0, 26.0), (26.0, 20.0)):
+            mean = model.external_gain(first, second)
+            self.assertAlmostEqual(mean, 10 * math.log10((100 + 10**2.6) / 2), places=6)
+
+
+class Parameters(unittest.TestCase):
+    def write(self, text):
+        folder = tempfile.mkdtemp()
+        path = Path(folder) / "model_params.json"
+        path.write_text(text)
+        return path
+
+    def test_round_trip(self):
+        path = self.write(json.dumps(ideal_data()))
+        params = model.load_params(path)
+        self.assertEqual(params.harmonics, HARMONICS)
+
+    def test_missing_file(self):
+        with self.assertRaises(model.ModelError):
+            model.load_params(Path(tempfile.mkdtemp()) / "none.json")
+
+    def test_garbled_file(self):
+        with self.assertRaises(model.ModelError):
+            model.load_params(self.write('{"f_lo": 915e6, "f_if": '))
+
+    def test_missing_entry(self):
+        data = ideal_data()
+        del data["switch"]
+        with self.assertRaises(model.ModelError):
+            model.load_params(self.write(json.dumps(data)))
+
+    def test_garbled_entry(self):
+        for key, value in (("harmonics", "twenty"), ("f_lo", None), ("temp_c", "nan")):
+            data = ideal_data()
+            data[key] = value
+            with self.assertRaises(model.ModelError, msg=key):
+                model.parse_params(data)
+        data = ideal_data()
+        data["frontend"]["voc"] = data["frontend"]["voc"][:-1]
+        with self.assertRaises(model.ModelError):
+            model.parse_params(data)
+        data = ideal_data()
+        data["switch"]["g"][100] = -0.1
+        with self.assertRaises(model.ModelError):
+            model.parse_params(data)
+
+    def test_off_grid(self):
+        data = ideal_data()
+        data["frequencies"][3] += 1e6
+        with self.assertRaises(model.ModelError):
+            model.parse_params(data)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,6 +1,8 @@
 # Quadrature receive demodulator
 
 PYTHON ?= python3
+comma := ,
+space := $(empty) $(empty)
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 GDS := $(foreach cell,mixer_quad lo_rccr inject,build/gds/$(cell).gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -34,7 +36,7 @@ clean:
 	rm -rf build
 
 # RECORDED RUNS, OUTSIDE CI
-.PHONY: sequence sweep-angle sweep-carrier step-check crossings blocker-mismatch picture
+.PHONY: sequence sweep-angle sweep-carrier step-check crossings blocker-mismatch picture model-records
 sequence: all
 	signoff sim signoff/demod.toml sequence --corner tt --samples 0 --out build/sequence
 
@@ -52,6 +54,16 @@ step-check: all
 
 crossings: all
 	$(PYTHON) benches/crossings.py
+
+# the model bench at every corner and over temperature, the carrier record, then the tables
+RECORDS := build/records
+CORNERS := tt ss_cold ss_hot ff_hot
+model-records: all
+	signoff sim signoff/demod.toml model --corner $(subst $(space),$(comma),$(CORNERS)) --out $(RECORDS)/model
+	signoff sim signoff/demod.toml model --corner tt --at temp=-40,0,27,50,85 --out $(RECORDS)/temperature
+	signoff sim benches/records.toml carrier --corner $(subst $(space),$(comma),$(CORNERS)) --out $(RECORDS)/carrier
+	$(PYTHON) model/records.py tag --out $(RECORDS) $(foreach c,$(CORNERS),$(c)=$(RECORDS)/model/spec/model/$(c)/model_params.json)
+	$(PYTHON) model/records.py noise --out $(RECORDS) $(foreach c,$(CORNERS),$(c)=$(RECORDS)/model/spec/model/$(c)/model_params.json) $$(find $(RECORDS)/temperature -name model_params.json | sort | sed 's|^\(.*\)/\([^/]*\)/model_params.json$$|\2=&|')
 
 picture: layout
 	$(LAYOUT_PYTHON) layout/core.py build/gds doc/core.png

@@ -52,5 +52,22 @@ wrdata baseband_y.dat -i(vmix_p)
 ac lin $harmonics $f_lsb_start $f_lsb_stop
 wrdata baseband_y.dat -i(vmix_p)
 
+* AT THE LO HARMONICS AND IN COMMON MODE, FOR THE CARRIER RECORD
+ac lin 1 1 1
+wrdata baseband_ydm_lo.dat -i(vmix_p)
+ac lin $harmonics $f_lo $f_lo_stop
+wrdata baseband_ydm_lo.dat -i(vmix_p)
+alter @vmix_n[acphase] = 0
+ac lin 1 1 1
+wrdata baseband_ycm_lo.dat -i(vmix_p)
+ac lin $harmonics $f_lo $f_lo_stop
+wrdata baseband_ycm_lo.dat -i(vmix_p)
+ac lin 1 $f_if $f_if
+wrdata baseband_ycm.dat -i(vmix_p)
+ac lin $harmonics $f_usb_start $f_usb_stop
+wrdata baseband_ycm.dat -i(vmix_p)
+ac lin $harmonics $f_lsb_start $f_lsb_stop
+wrdata baseband_ycm.dat -i(vmix_p)
+
 .endc
 .end

@@ -29,9 +29,12 @@ rload_cq vdd ib_cmfb_q 100k
 vpd pd 0 0
 vkey key 0 0
 
-* TEST CURRENT
-* one ampere from rf_n into rf_p, so that v(rf_p, rf_n) reads the differential impedance
+* TEST CURRENTS
+* one ampere from rf_n into rf_p, so that v(rf_p, rf_n) reads the differential impedance, and
+* one ampere into each pin, so that v(rf_p) reads the common-mode impedance of one pin
 iz rf_n rf_p dc 0 ac 0
+izcm_p 0 rf_p dc 0 ac 0
+izcm_n 0 rf_n dc 0 ac 0
 
 .control
 set num_threads=1
@@ -56,5 +59,32 @@ ac lin $harmonics $f_usb_start $f_usb_stop
 wrdata frontend_zth.dat v(rf_p, rf_n)
 ac lin $harmonics $f_lsb_start $f_lsb_stop
 wrdata frontend_zth.dat v(rf_p, rf_n)
+
+* AT THE LO HARMONICS, FOR THE CARRIER RECORD
+* the carrier's EMF at f_LO, then both impedances from near DC up, then the common mode on the
+* IF grid
+alter @iz[acmag] = 0
+alter @vrf[acmag] = 1
+ac lin 1 $f_lo $f_lo
+wrdata frontend_voc_lo.dat v(rf_p, rf_n)
+alter @vrf[acmag] = 0
+alter @iz[acmag] = 1
+ac lin 1 1 1
+wrdata frontend_zdm_lo.dat v(rf_p, rf_n)
+ac lin $harmonics $f_lo $f_lo_stop
+wrdata frontend_zdm_lo.dat v(rf_p, rf_n)
+alter @iz[acmag] = 0
+alter @izcm_p[acmag] = 1
+alter @izcm_n[acmag] = 1
+ac lin 1 1 1
+wrdata frontend_zcm_lo.dat v(rf_p)
+ac lin $harmonics $f_lo $f_lo_stop
+wrdata frontend_zcm_lo.dat v(rf_p)
+ac lin 1 $f_if $f_if
+wrdata frontend_zcm.dat v(rf_p)
+ac lin $harmonics $f_usb_start $f_usb_stop
+wrdata frontend_zcm.dat v(rf_p)
+ac lin $harmonics $f_lsb_start $f_lsb_stop
+wrdata frontend_zcm.dat v(rf_p)
 .endc
 .end

@@ -65,11 +65,15 @@ def grid_settings():
     return {"f_if": F_IF, "harmonics": HARMONICS,
             "f_usb_start": F_LO + F_IF, "f_usb_stop": F_IF + HARMONICS * F_LO,
             "f_lsb_start": F_LO - F_IF, "f_lsb_stop": HARMONICS * F_LO - F_IF,
-            "f_if_noise": 1.05 * F_IF}
+            "f_if_noise": 1.05 * F_IF, "f_lo_stop": HARMONICS * F_LO}
 
 
 def stimulus(v_lo):
     return {"v_rf": 0, "f_rf": F_LO + F_IF, "v_car": 0, "ph_car": 0, "v_lo": v_lo, "f_lo": F_LO}
+
+
+def lo_settings():
+    return {"t_stop": LO_STOP, "t_step": LO_STEP, "t_from": LO_STOP - LO_PERIODS / F_LO}
 
 
 def on_grid(name):
@@ -124,8 +128,7 @@ def block_runs():
     settings = grid_settings()
     jobs = {
         "frontend": ("benches/model_frontend.sp", dict(stimulus(0), **settings)),
-        "lo": ("benches/model_lo.sp", dict(stimulus(1.0), t_stop=LO_STOP, t_step=LO_STEP,
-                                             t_from=LO_STOP - LO_PERIODS / F_LO)),
+        "lo": ("benches/model_lo.sp", dict(stimulus(1.0), **lo_settings())),
         "switch": ("benches/model_switch.sp", stimulus(0)),
         "baseband": ("benches/model_baseband.sp", dict(stimulus(0), **settings)),
         "tone": ("benches/tone.sp", {}),

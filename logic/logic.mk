@@ -8,3 +8,8 @@ logic: $(LOGIC_BUILD)/rx_seq.vvp
 $(LOGIC_BUILD)/rx_seq.vvp: $(LOGIC_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s rx_seq_cosim -o $@ $(LOGIC_SOURCES)
+
+# SELF-CHECKING BENCH AND RESET TEST
+.PHONY: logic-bench
+logic-bench:
+	$(PYTHON) logic/bench.py

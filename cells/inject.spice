@@ -9,10 +9,12 @@ xrr_n lo_n x_n vss sky130_fd_pr__res_high_po W=4 L=18.42
 xcr x_p x_n sky130_fd_pr__cap_mim_m3_1 W=3.79 L=3.79
 
 * COUPLING MIM
-* 42 fF gives the nominal injection, 6.37 mV of equivalent source voltage; trimmed to centre the loopback
-* error over the corners (+0.58, +0.75, -0.12 and +0.44 dB with 45 fF)
-xcc_p x_p s_p sky130_fd_pr__cap_mim_m3_1 W=4.44 L=4.44
-xcc_n x_n s_n sky130_fd_pr__cap_mim_m3_1 W=4.44 L=4.44
+* about 45 fF gives the nominal injection, 6.37 mV of equivalent source voltage. Trimmed to centre the
+* loopback error over the corners and over the tag phase (the model's loopback_phase), which read
+* -1.11 to +0.18 dB with 4.44 um squares and -0.95 to +0.39 dB with 4.52 um
+* (4.65 um gave -0.69 to +0.72 dB; 4.64 um keeps the via straps on the 5 nm grid)
+xcc_p x_p s_p sky130_fd_pr__cap_mim_m3_1 W=4.64 L=4.64
+xcc_n x_n s_n sky130_fd_pr__cap_mim_m3_1 W=4.64 L=4.64
 
 * SERIES AND SHUNT SWITCHES
 * about 250 ohm on, under 0.15/(wCc) = 620 ohm, so the switch sets no level

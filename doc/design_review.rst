@@ -35,8 +35,8 @@ fix that is in the design, and the run or test that covers it. No limit was ease
      - the noise figure fails at 85 C
      - serious
      - 0.4 of the 0.55 mA of each OTA in its input pair, front-end step-up, source at 290 K
-     - baseband bench: input-referred noise at 2 MHz from .noise at every corner; noise_figure
-       (model, not built yet)
+     - baseband bench: input-referred noise at 2 MHz from .noise at every corner; model bench:
+       noise_figure at every corner, and the model's test of the source temperature
    * - DR5
      - the loopback level follows the absolute MIM value, and a series switch on the LO pin has
        a dead band
@@ -224,3 +224,60 @@ reason for none, and the run that covers it. Figures from runs name the command.
      - minor
      - within the rows. The conversion gain and phase rows hold at every corner and in mismatch
      - tone bench at every corner and its mismatch run
+
+Findings of the model, the sequencer and its flow
+-------------------------------------------------
+
+The model, the sequencer's bench and reset test and its trip through the OpenROAD flow found
+these. None changed the architecture. Figures from runs name the command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - MR1
+     - over random tag phases the loopback error reached -1.11 dB at ss_cold, although the
+       transistor loopback at its one injection phase read -0.63 dB: the I channel has 0.8 dB
+       less gain than Q there, and the injection sat 0.67 dB under the nominal
+     - serious
+     - the coupling MIM retrimmed from 4.44 to 4.64 um squares, which centres the error over the
+       corners and the phases (doc/failures.md)
+     - model bench: loopback_phase at every corner; loopback bench: loopback at every corner
+   * - MR2
+     - the injection reaches the mixers 81 to 88 degrees from the I axis (loopback bench,
+       inj_angle_deg), so the RSS of I and Q is carried almost wholly by Q, and a fault that
+       costs the I channel alone its gain moves the loopback gain by a few hundredths of a dB
+     - serious
+     - none in the circuit yet. The I amplitude alone is no test, since the angle is within a
+       few degrees of 90 and mismatch moves it by about as much. The datasheet says that the
+       loopback does not test the I channel
+     - none
+   * - MR3
+     - the model's injection path reads about 0.2 dB higher than the transistors at ss_hot: the
+       transistor loopback lies outside the model's range over tag phase there, while it lies
+       inside at tt and ss_cold
+     - minor
+     - none. The model takes the injection as a Norton current into an AC ground, and the
+       loopback row is held on transistors at every corner
+     - loopback bench on transistors; the model bench prints both ranges
+   * - MR4
+     - a linear baseband in the model still gives the carrier's gain drop: 2.47 dB at -5 dBm and
+       6.83 dB at 0 dBm at tt, against 2.59 and 6.20 dB on transistors, so the drop comes from
+       the switches and mix nodes and not from the OTA
+     - moderate
+     - none; it confirms the carrier analysis, which points at the weak arm's gate swing
+     - make model-records (carrier record); blocker bench at every corner
+   * - MR5
+     - the sequencer has no reset synchroniser, so rst_n may be released close to a clock edge
+     - minor
+     - none needed: while the enable synchroniser still holds 0, every flop but the
+       synchronisers' first stages reloads its reset value at the next edge, so a late release
+       only delays the sequence by a cycle. The SDC keeps rst_n's setup and recovery bound and
+       drops its hold and removal
+     - flow bench: setup and hold slack at the slow and fast views; sequencer bench with resets
+       at random points

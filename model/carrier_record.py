@@ -20,7 +20,7 @@ import chain  # noqa: E402
 import demod_model as model  # noqa: E402
 
 LEVELS_DBM = (-20, -15, -10, -5, 0, 5)
-TABLE = {"vg_stop": 2.2, "vg_step": 0.05, "v_start": -0.8, "v_stop": 1.7, "v_step": 0.02}
+TABLE = {"vg_stop": 2.2, "vg_step": 0.05, "v_start": -0.6, "v_stop": 2.0, "v_step": 0.02}
 
 
 def emf_of(dbm):

@@ -213,3 +213,80 @@ of the project. The limit is 1 dB.
   sweep's edit matched the loopback's LO amplitude.
 - **Fix:** the edit now matches the blocker's parameter set, and `benches/sweep.py carrier` takes
   lever numbers, so the two rows were run again beside the design as it is (README).
+
+## The model's switch sweep read a negative conductance at ss_cold
+
+- **What failed:** the model bench stopped at ss_cold with "switch.g: a conductance must not be
+  negative". The sweep of one switch at 1 mV of drain-source voltage gave -3.9 uS with the gate
+  at 0 V and values that jumped sign up to 1 V of gate.
+- **Cause:** the switch's current at 1 mV is a few nA where it is off, far below the bias tree's
+  currents, and the solver's default tolerances leave that much error in a branch current. An
+  operating point added first then failed outright, because the bench's baseband load
+  capacitors had no DC path.
+- **Fix:** the switch deck sets reltol = 1e-6 and abstol = 1e-15 and ties the load capacitors to
+  ground through 1 Gohm. Every corner then reads 5 to 12 nS below threshold and a rising
+  conductance above it.
+
+## The baseband deck lost its noise plot
+
+- **What failed:** the model's baseband deck printed no input noise ("no such plot named
+  noise1").
+- **Cause:** ngspice numbers its plots across analyses, so after four AC runs the noise plot
+  was noise5.
+- **Fix:** the noise analysis runs first.
+
+## The model's tests took four minutes beside the corner runs
+
+- **What failed:** `python3 -m unittest tests.test_model` took 225 s while the model bench ran
+  at three corners, against 0.3 s alone.
+- **Cause:** numpy's BLAS started a thread per core for each small solve and fought the
+  simulations for the cores.
+- **Fix:** the model's scripts and tests set OPENBLAS_NUM_THREADS to 1 before numpy is loaded.
+
+## The carrier record's Newton steps left the switch table
+
+- **What failed:** the harmonic balance under a -5 dBm carrier stopped with a terminal voltage
+  outside the switch table, and +5 dBm left the table's first range of -0.5 to 1.3 V.
+- **Cause:** full Newton steps overshoot while the switches change state, and at +5 dBm the RF
+  pins really swing further: 0.03 to 1.64 V at tt, the upper side lifted by the rectified switch
+  current, which left the next table (-0.8 to 1.7 V) at tt and ff_hot.
+- **Fix:** no node moves more than 0.1 V in one step, the table returns its edge values outside
+  its grid, a converged state must lie inside it, and the table spans -0.6 to 2.0 V.
+
+## The loopback depended on the tag phase by more than 1 dB at ss_cold
+
+- **What failed:** the model's loopback_phase row read 1.11 dB at ss_cold: over 1000 random
+  carrier phases the loopback error ran from -1.11 to -0.23 dB (`signoff sim signoff/demod.toml
+  model`), while the transistor loopback at its one injection phase read -0.63 dB.
+- **Cause:** at ss_cold the I channel has 0.8 dB less gain than Q, so the RSS of I and Q moves
+  by that much with the phase, and the injection was 0.67 dB under the nominal there. The 42 fF
+  trim of the coupling MIM had centred the transistor loopback of an earlier circuit.
+- **Fix:** the coupling MIM was retrimmed from 4.44 um squares to 4.52 um (model -0.95 to +0.39
+  dB over the corners), then to 4.65 um (-0.69 to +0.72 dB; transistor loopback -0.28 to +0.45
+  dB). 4.65 um put the via straps of the drawn MIM off the 5 nm grid and failed DRC (via2 and
+  via3 width), so the cell uses 4.64 um.
+
+## Sequencer bench and reset test
+
+- **What failed:** the reset test did not compile, then counted unknown outputs where there were
+  none, then read X on the copy with a stopped clock.
+- **Cause:** `design` and `instance` are SystemVerilog keywords; in Icarus, `$isunknown` on a
+  concatenation of bits chosen by a loop variable returns 1; and a declaration that sets rst_n
+  low makes no edge at time 0, so the asynchronous reset waits for the first clock.
+- **Fix:** the loop variable is `index`, the outputs are copied into one vector before the test,
+  and rst_n is driven low from an initial block (an X-to-0 edge).
+- `signoff run --only faults` needs `make layout` first, since a missing GDS fails the clean copy
+  of bb_fb_cf_width, and it reruns the whole clean specification before the faults.
+
+## Sequencer flow
+
+- **What failed:** in turn, ABC ran with no delay target, KLayout's DRC took four threads, the
+  bench's figures were mixed with the flow's output, and the router's empty reports could not be
+  counted.
+- **Cause:** the flow reads the ABC period from a literal in the SDC, which a Tcl variable
+  defeats; the stock sky130hd DRC deck sets threads(4); signoff reads every line that the command
+  prints; 5_route_drc.rpt and the antenna log are empty when clean.
+- **Fix:** ABC_CLOCK_PERIOD_IN_PS in config.mk, a run-time copy of the DRC deck with threads(1),
+  the flow's output in make.log, and the router's counts read from 5_2_route.json. The flow's
+  final step also writes Qt files under /tmp unless XDG_RUNTIME_DIR points into the run folder,
+  and MAKEFLAGS of an outer make is removed from its environment.

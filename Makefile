@@ -36,7 +36,7 @@ clean:
 	rm -rf build
 
 # RECORDED RUNS, OUTSIDE CI
-.PHONY: sequence sweep-angle sweep-carrier step-check crossings blocker-mismatch picture model-records
+.PHONY: sequence sweep-angle sweep-carrier step-check crossings blocker-mismatch picture model-records plots
 sequence: all
 	signoff sim signoff/demod.toml sequence --corner tt --samples 0 --out build/sequence
 
@@ -63,7 +63,13 @@ model-records: all
 	signoff sim signoff/demod.toml model --corner tt --at temp=-40,0,27,50,85 --out $(RECORDS)/temperature
 	signoff sim benches/records.toml carrier --corner $(subst $(space),$(comma),$(CORNERS)) --out $(RECORDS)/carrier
 	$(PYTHON) model/records.py tag --out $(RECORDS) $(foreach c,$(CORNERS),$(c)=$(RECORDS)/model/spec/model/$(c)/model_params.json)
+	$(PYTHON) model/records.py carrier --out $(RECORDS) $(foreach c,$(CORNERS),$(c)=$(RECORDS)/carrier/spec/carrier/$(c)/command.log)
 	$(PYTHON) model/records.py noise --out $(RECORDS) $(foreach c,$(CORNERS),$(c)=$(RECORDS)/model/spec/model/$(c)/model_params.json) $$(find $(RECORDS)/temperature -name model_params.json | sort | sed 's|^\(.*\)/\([^/]*\)/model_params.json$$|\2=&|')
+
+# datasheet plots from make model-records and make check, with a wake-up run of their own
+plots: all
+	signoff sim signoff/demod.toml wakeup --corner tt --out build/plots/wakeup
+	$(PYTHON) doc/plots.py
 
 picture: layout
 	$(LAYOUT_PYTHON) layout/core.py build/gds doc/core.png

@@ -85,8 +85,8 @@ print bb_noise_nv
 * Source noise of the 50 ohm port at 290 K in both sidebands, carried to the mix nodes by the
 * conversion from the available source voltage, against the baseband's input noise and the
 * switch path's own noise at the corner's temperature. The conversion, 4.4 dB, is a constant
-* under the lowest over the four corners (tone gain less baseband gain, 5.1 dB at ss_cold), until
-* the model takes it from block runs.
+* under the lowest over the four corners (tone gain less baseband gain, 5.1 dB at ss_cold); the
+* model bench takes it from block runs at each corner for the noise_figure row.
 let bb_nv = bb_noise_nv
 noise v(sw_p, sw_n) vsw_cm lin 2 2e6 2.1e6
 setplot noise3

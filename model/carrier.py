@@ -22,7 +22,7 @@ NODES = ("rp", "rn", "ip", "in", "qp", "qn")
 # gate, terminal a, terminal b, as drawn in mixer_quad
 SWITCHES = (("li_p", "rp", "ip"), ("li_p", "rn", "in"), ("li_n", "rp", "in"), ("li_n", "rn", "ip"),
             ("lq_p", "rp", "qp"), ("lq_p", "rn", "qn"), ("lq_n", "rp", "qn"), ("lq_n", "rn", "qp"))
-SAMPLES = 128
+SAMPLES = 512
 TOLERANCE = 1e-10
 STEPS = 60
 MAX_STEP = 0.1

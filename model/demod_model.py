@@ -274,12 +274,17 @@ def db(value):
     return 20 * math.log10(abs(value))
 
 
+def wrap(angle):
+    """An angle in radians brought into (-pi, pi]."""
+    return math.pi - (math.pi - angle) % (2 * math.pi)
+
+
 def conversion_gain(chain):
     """Gains of I and Q in dB, differential output over the available source voltage, and the
     I/Q phase error in degrees, for a tone in the upper sideband."""
     out_i, out_q = chain.tone(1.0, +1)
-    error = math.degrees(np.angle(out_i) - np.angle(out_q)) - 90
-    return db(out_i / 0.5), db(out_q / 0.5), 180 - (180 - error) % 360
+    error = math.degrees(wrap(np.angle(out_i) - np.angle(out_q) - math.pi / 2))
+    return db(out_i / 0.5), db(out_q / 0.5), error
 
 
 def noise_figure(chain, quad, switch_kelvin):

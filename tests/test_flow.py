@@ -3,9 +3,10 @@ import json
 import os
 import subprocess
 import sys
-import tempfile
 import unittest
 from pathlib import Path
+
+from workspace import Folder
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "logic" / "flow.py"
@@ -53,15 +54,6 @@ def drc_report(count):
     items = "".join(f"  <item><category>'m1.2'</category><values><value>edge-pair: (0,0;1,0)</value></values></item>\n"
                     for _ in range(count))
     return f'<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n <categories/>\n <items>\n{items} </items>\n</report-database>\n'
-
-
-class Folder(unittest.TestCase):
-    def setUp(self):
-        self._temporary = tempfile.TemporaryDirectory()
-        self.folder = Path(self._temporary.name)
-
-    def tearDown(self):
-        self._temporary.cleanup()
 
 
 # TIMING LOGS

@@ -3,9 +3,10 @@ import os
 import shutil
 import subprocess
 import sys
-import tempfile
 import unittest
 from pathlib import Path
+
+from workspace import Folder
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "logic" / "bench.py"
@@ -26,15 +27,11 @@ def printed(result):
     return dict(line.split(" = ") for line in result.stdout.splitlines())
 
 
-class Folder(unittest.TestCase):
+class IcarusFolder(Folder):
     def setUp(self):
         for tool in ("iverilog", "vvp"):
             self.assertIsNotNone(shutil.which(tool), f"{tool} is needed for this test")
-        self._temporary = tempfile.TemporaryDirectory()
-        self.folder = Path(self._temporary.name)
-
-    def tearDown(self):
-        self._temporary.cleanup()
+        super().setUp()
 
 
 # PARSING
@@ -59,7 +56,7 @@ class FigureTest(unittest.TestCase):
 
 
 # COMPILE AND RUN
-class MeasureTest(Folder):
+class MeasureTest(IcarusFolder):
     def write(self, name, text):
         path = self.folder / name
         path.write_text(text)
@@ -85,7 +82,7 @@ class MeasureTest(Folder):
 
 
 # WHOLE BENCH
-class BenchTest(Folder):
+class BenchTest(IcarusFolder):
     def test_committed_rtl_passes(self):
         result = run_script(self.folder, RTL)
         self.assertEqual(result.returncode, 0, result.stderr)

@@ -4,11 +4,12 @@ import os
 import shutil
 import subprocess
 import sys
-import tempfile
 import unittest
 from pathlib import Path
 
 import numpy as np
+
+from workspace import Folder
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "measure.py"
@@ -75,15 +76,6 @@ def run_script(subcommand, folder, env=None):
     if folder is not None:
         arguments += ["--dir", str(folder)]
     return subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, env=env)
-
-
-class Folder(unittest.TestCase):
-    def setUp(self):
-        self._temporary = tempfile.TemporaryDirectory()
-        self.folder = Path(self._temporary.name)
-
-    def tearDown(self):
-        self._temporary.cleanup()
 
 
 # FIT

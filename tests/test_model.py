@@ -14,6 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 
 import demod_model as model  # noqa: E402
+import carrier  # noqa: E402
+import records  # noqa: E402
 
 F_LO = 915e6
 F_IF = 2e6
@@ -152,6 +154,94 @@ class Loopback(unittest.TestCase):
         for first, second in ((20.0, 26.0), (26.0, 20.0)):
             mean = model.external_gain(first, second)
             self.assertAlmostEqual(mean, 10 * math.log10((100 + 10**2.6) / 2), places=6)
+
+
+class Records(unittest.TestCase):
+    def test_tag_sweep_ideal(self):
+        # equal channels in quadrature: the RSS and the recovered angle do not move with the phase
+        rows = records.tag_sweep(model.parse_params(ideal_data()))
+        rss = [row["gain_rss_db"] for row in rows]
+        angle = [row["angle_error_deg"] for row in rows]
+        self.assertLess(max(rss) - min(rss), 0.02)
+        self.assertLess(max(angle) - min(angle), 0.5)
+
+    def test_tag_sweep_unequal_channels(self):
+        # Q at half the swing of I: the RSS spreads, in whichever order the channels come
+        for weak in ("lq", "li"):
+            data = ideal_data()
+            for side in ("_p", "_n"):
+                data["gates"][weak + side]["dc"] = BIAS + 0.3
+            rows = records.tag_sweep(model.parse_params(data))
+            rss = [row["gain_rss_db"] for row in rows]
+            self.assertGreater(max(rss) - min(rss), 1.0, weak)
+
+    def write(self, text):
+        path = Path(tempfile.mkdtemp()) / "command.log"
+        path.write_text(text)
+        return path
+
+    def test_carrier_table(self):
+        text = "".join(f"drop_{key}_db = {index / 10}\n" for index, (key, _) in enumerate(records.LEVELS))
+        path = self.write(text + "gain_i_db = 27.5\ngain_q_db = 28.25\n")
+        lines = records.carrier_record([("tt", path)])
+        self.assertEqual(lines[-1], "| tt | 27.50, 28.25 | 0.00 | 0.10 | 0.20 | 0.30 | 0.40 | 0.50 |")
+
+    def test_carrier_missing_and_garbled(self):
+        with self.assertRaises(model.ModelError):
+            records.carrier_record([("tt", self.write("drop_m20_db = 0.1\n"))])
+        with self.assertRaises(model.ModelError):
+            records.carrier_record([("tt", self.write("drop_m20_db = lots\n"))])
+        with self.assertRaises(model.ModelError):
+            records.carrier_record([("tt", Path(tempfile.mkdtemp()) / "none.log")])
+
+
+def ideal_carrier(table_step=0.05):
+    """The ideal quad pair of ideal_data as a carrier model: the same networks in differential
+    mode, 1 mS per pin in common mode, and a table of the same switches on the same gate grid."""
+    data = ideal_data(load_ohms=20.0)
+    vg = np.arange(0, 2.0001, 0.01)
+    conductance = np.where(vg > BIAS, 1 / 10.0, 0.0)
+    data["switch"] = {"vg": vg.tolist(), "g": conductance.tolist()}
+    params = model.parse_params(data)
+    orders = np.arange(-HARMONICS, HARMONICS + 1)
+    lo_frequencies = np.abs(orders) * F_LO
+    hold = 2j * math.pi * lo_frequencies * 1e-9 + 1 / 20.0
+    source = np.full(len(orders), 2 / 1e-6, dtype=complex)
+    common = np.full(len(orders), 1e-3, dtype=complex)
+    if_hold = np.array([complex(*value) for value in data["baseband"]["y_half"]])
+    ports = {"lo": {"frontend": (source, common), "baseband": (hold, common), "norton": 1 / 1e-6},
+             "if": {"frontend": (source, common), "baseband": (if_hold, common),
+                    "norton": np.full(len(orders), 1 / 1e-6, dtype=complex)}}
+    v = np.arange(-0.5, 1.5001, table_step)
+    current = conductance[:, None, None] * (v[None, :, None] - v[None, None, :])
+    return params, carrier.Carrier(params, ports, carrier.Table(vg, v, current), 0.5)
+
+
+class CarrierModel(unittest.TestCase):
+    def test_table_is_exact_on_a_plane(self):
+        vg, v = np.arange(0, 2.01, 0.1), np.arange(-0.5, 1.51, 0.05)
+        current = 2 * vg[:, None, None] + 3 * v[None, :, None] - 5 * v[None, None, :]
+        table = carrier.Table(vg, v, current)
+        value, slope_a, slope_b = table(np.array([1.234]), np.array([0.321]), np.array([0.777]))
+        self.assertAlmostEqual(value[0], 2 * 1.234 + 3 * 0.321 - 5 * 0.777, places=9)
+        self.assertAlmostEqual(slope_a[0], 3, places=9)
+        self.assertAlmostEqual(slope_b[0], -5, places=9)
+
+    def test_no_carrier_matches_half_circuit(self):
+        params, network = ideal_carrier()
+        out_i, out_q = network.tone(network.periodic_state(0.0, 0.0))
+        half_i, half_q = model.Chain(params).tone(1.0, +1)
+        self.assertAlmostEqual(model.db(out_i), model.db(half_i), delta=0.05)
+        self.assertAlmostEqual(model.db(out_q), model.db(half_q), delta=0.05)
+
+    def test_linear_switches_see_no_carrier(self):
+        # switches that are linear resistors in their terminals give no drop at any level
+        params, network = ideal_carrier()
+        before = network.tone(network.periodic_state(0.0, 0.0))
+        state = network.periodic_state(0.2, 0.3)
+        after = network.tone(state)
+        self.assertAlmostEqual(model.db(after[0]), model.db(before[0]), delta=0.01)
+        self.assertGreater(abs(network.mix_dc(state)[0]), 0.01)
 
 
 class Parameters(unittest.TestCase):

@@ -249,26 +249,28 @@ these. None changed the architecture. Figures from runs name the command.
        corners and the phases (doc/failures.md)
      - model bench: loopback_phase at every corner; loopback bench: loopback at every corner
    * - MR2
-     - the injection reaches the mixers 81 to 88 degrees from the I axis (loopback bench,
-       inj_angle_deg), so the RSS of I and Q is carried almost wholly by Q, and a fault that
-       costs the I channel alone its gain moves the loopback gain by a few hundredths of a dB
+     - the injection reaches the mixers 82 to 89 degrees from the I axis (loopback bench,
+       inj_angle_deg, in make check), so the RSS of I and Q is carried almost wholly by Q, and
+       a fault that costs the I channel alone its gain moves the loopback gain by a few
+       hundredths of a dB
      - serious
      - none in the circuit yet. The I amplitude alone is no test, since the angle is within a
        few degrees of 90 and mismatch moves it by about as much. The datasheet says that the
        loopback does not test the I channel
      - none
    * - MR3
-     - the model's injection path reads about 0.2 dB higher than the transistors at ss_hot: the
-       transistor loopback lies outside the model's range over tag phase there, while it lies
-       inside at tt and ss_cold
+     - the model's injection path reads about 0.2 dB higher than the transistors at ss_hot: in
+       make check the transistor loopback read -0.07 dB there, under the model's 0.17 to 0.39 dB
+       over tag phase, and 0.43 dB at ff_hot, under 0.49 to 0.70 dB, while it lies inside the
+       model's range at tt and ss_cold
      - minor
      - none. The model takes the injection as a Norton current into an AC ground, and the
        loopback row is held on transistors at every corner
-     - loopback bench on transistors; the model bench prints both ranges
+     - loopback bench on transistors; the model bench prints its range
    * - MR4
-     - a linear baseband in the model still gives the carrier's gain drop: 2.47 dB at -5 dBm and
-       6.83 dB at 0 dBm at tt, against 2.59 and 6.20 dB on transistors, so the drop comes from
-       the switches and mix nodes and not from the OTA
+     - a linear baseband in the model still gives the carrier's gain drop: 2.48 dB at -5 dBm and
+       6.79 dB at 0 dBm at tt (make model-records), against 2.60 and 6.26 dB on transistors
+       (make check), so the drop comes from the switches and mix nodes and not from the OTA
      - moderate
      - none; it confirms the carrier analysis, which points at the weak arm's gate swing
      - make model-records (carrier record); blocker bench at every corner

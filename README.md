@@ -46,32 +46,41 @@ enabled reruns the settle sequence.
 ## Results
 
 The main table is the whole sign-off, `make check` (`signoff run` on each configuration in
-`signoff/`), on the sources of this commit. demod ended SIGNOFF OPEN, and quad, rccr and inject
-ended SIGNOFF PASS. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high),
-ss_hot (ss, 1.62 V, 85 C, res and cap low), ff_hot (ff, 1.98 V, 85 C, res and cap low). No figure
-comes from the model, which is not built yet.
+`signoff/`), run on commit 004bfb6, whose circuits, benches and model are those of this version.
+demod ended SIGNOFF OPEN, and quad, rccr and inject ended SIGNOFF PASS. Corners: tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 85 C, res and cap low),
+ff_hot (ff, 1.98 V, 85 C, res and cap low).
 
 The source column says what was simulated. "Extracted core" means the whole chain with the drawn
 mixer_quad, lo_rccr and inject taken from their Magic extraction (capacitance only) and bias_gen,
 bb_fb and bb_ota as schematics with junction areas and estimated wire loads; signoff's report
 calls these figures "on the schematic" because three blocks have no layout. "Schematic" means
-benches that contain no drawn block.
+benches that contain no drawn block. "Model" means the Python model with its parameters from
+block runs at the corner, the drawn blocks extracted. "RTL" and "flow" are the sequencer's.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | State |
 |---|---|---|---|---|---|---|---|
-| conv_gain, function_tt (dB, worst channel) | at least 18 | 27.83 | 26.73 | 28.10 | 28.43 | extracted core | met |
-| iq_phase (deg) | within 5 | 0.12 | 0.44 | 0.07 | 0.30 | extracted core | met |
-| iq_phase_mismatch, mean -3 sigma to mean +3 sigma of 10 samples (deg) | within 5 | -1.67 to 2.19 | -3.25 to 4.53 | | | extracted core | met |
-| blocker_drop, -5 dBm carrier (dB) | at most 1 | 2.59 | 2.65 | 2.50 | 2.59 | extracted core | open |
-| blocker_drop_0dbm, stretch (dB) | at most 1 | 6.20 | 6.48 | 6.77 | 6.08 | extracted core | missed |
-| loopback error (dB) | within 1 | -0.17 | -0.63 | -0.51 | -0.07 | extracted core | met |
-| wake_up (us) | at most 5 | 0.82 | 0.80 | 0.76 | 0.77 | schematic | met |
+| conv_gain, function_tt (dB, worst channel) | at least 18 | 27.84 | 26.74 | 28.11 | 28.44 | extracted core | met |
+| iq_phase (deg) | within 5 | 0.09 | 0.36 | 0.04 | 0.29 | extracted core | met |
+| iq_phase_mismatch, mean -3 sigma to mean +3 sigma of 10 samples (deg) | within 5 | 2.13 at worst | -3.34 to 4.49 | | | extracted core | met |
+| blocker_drop, -5 dBm carrier (dB) | at most 1 | 2.60 | 2.65 | 2.51 | 2.59 | extracted core | open |
+| blocker_drop_0dbm, stretch (dB) | at most 1 | 6.26 | 6.54 | 6.74 | 6.13 | extracted core | missed |
+| loopback error (dB) | within 1 | 0.26 | -0.29 | -0.07 | 0.43 | extracted core | met |
+| wake_up (us) | at most 5 | 0.82 | 0.81 | 0.76 | 0.77 | schematic | met |
 | supply_current (mA) | at most 1.5 at tt | 1.409 | | | | schematic | met |
 | pd_current at 85 C, stretch (uA) | at most 1 | 0.057 | 0.010 | 0.010 | 0.43 | schematic | met |
 | stability_diff (deg) | at least 60 | 76.7 | 71.7 | 68.3 | 79.0 | schematic | met |
 | stability_cm (deg) | at least 45 | 74.7 | 75.7 | 74.8 | 74.4 | schematic | met |
-| gate_peak (V) | at most 1.95 | 1.72 | 1.79 | 1.57 | 1.64 | extracted core | met |
-| gate_source_peak (V) | at most 1.95 | 1.25 | 1.40 | 1.27 | 1.16 | extracted core | met |
+| model_gain, model less transistors, worst channel (dB) | within 0.5 | 0.06 | 0.13 | 0.06 | 0.03 | model and extracted core | met |
+| noise_figure, DSB at 2 MHz, estimate (dB) | at most 16 | 11.15 | 10.24 | 12.40 | 12.19 | model | met |
+| loopback_phase, worst over 1000 tag phases (dB) | at most 1 | 0.44 | 0.71 | 0.39 | 0.70 | model | met |
+| sequencer_bench, failures | 0 | 0 | | | | RTL | met |
+| sequencer_reset, unknown outputs | 0 | 0 | | | | RTL | met |
+| sequencer_setup, worst of slow and fast with 5% derate (ns) | at least 0 | 47.17 | | | | flow | met |
+| sequencer_hold, worst of slow and fast with 5% derate (ns) | at least 0 | 0.21 | | | | flow | met |
+| sequencer_drc, violations | 0 | 0 | | | | flow | met |
+| gate_peak (V) | at most 1.95 | 1.71 | 1.79 | 1.56 | 1.64 | extracted core | met |
+| gate_source_peak (V) | at most 1.95 | 1.25 | 1.40 | 1.27 | 1.15 | extracted core | met |
 | blocker_ripple (mV) | at most 20 | 4.8 | 5.2 | 4.7 | 4.9 | extracted core | met |
 | tail_headroom (mV) | at least 100 | 497 | 230 | 345 | 752 | schematic | met |
 | saturation_margin (mV) | at least 0 | 83.3 | 61.4 | 47.8 | 68.0 | schematic | met |
@@ -84,16 +93,23 @@ benches that contain no drawn block.
 | rccr: iq_phase_difference (deg) | 87 to 93 | 89.99 | 90.46 | 89.46 | 89.48 | extracted RC-CR | met |
 | inject: on_off_ratio (dB) | at least 38 | 48.9 | 45.3 | 43.3 | 50.7 | extracted inject | met |
 
-The rows from gate_peak down to nf_dsb_estimate are the project's own, from the design review
-(doc/design_review.rst), and the last three belong to the drawn blocks' own configurations. The
-model's rows and the sequencer's bench, reset test and flow are not built yet. Every open row
-stands in `signoff/pending` with its reason, and `doc/failures.md` keeps each failure met on the
-way, with its cause and fix. The planted faults are caught: the feedback capacitors of bb_fb a
-tenth of their width miss bb_high_edge, and the quad's m3 drains on the wrong track fail LVS.
+The sequencer's rows are RTL or flow figures that no transistor corner bears on, so they stand
+at tt. The flow's slow and fast views are sky130_fd_sc_hd ss_n40C_1v60 and ff_n40C_1v95; the
+worst setup path is at the slow view and the worst hold path at the fast one. The rows from
+gate_peak down to nf_dsb_estimate are the project's own, from the design review
+(doc/design_review.rst), and the last three belong to the drawn blocks' own configurations.
+Every open row stands in `signoff/pending` with its reason, and `doc/failures.md` keeps each
+failure met on the way, with its cause and fix. The four planted faults are caught: the feedback
+capacitors of bb_fb a tenth of their width miss bb_high_edge, the RC-CR's Q-arm resistors at half
+length miss loopback_phase (the model), the rising edge of test_mode alone rerunning the settle
+fails sequencer_bench, and the quad's m3 drains on the wrong track fail LVS.
 
-bias_settle holds at ss_cold by 8 ns only, and the I/Q phase in mismatch at ss_cold by 0.47
+bias_settle holds at ss_cold by 8 ns only, and the I/Q phase in mismatch at ss_cold by 0.51
 degrees. blocker_drop is unmet at every corner. Its analysis is doc/carrier_analysis.md and its
-attempts are in doc/failures.md.
+attempts are in doc/failures.md. The coupling MIM of the injection was retrimmed in this version
+(4.44 to 4.64 um squares), which moved the transistor loopback from -0.63 to -0.07 dB to the
+-0.29 to +0.43 dB above; the model had shown that over the tag phase the old trim reached
+-1.11 dB at ss_cold. The datasheet is doc/datasheet.md.
 
 Figures that the same run printed with no row of their own:
 
@@ -104,20 +120,133 @@ Figures that the same run printed with no row of their own:
 | baseband gain at 2 MHz (dB) | 21.69 | 21.62 | 21.67 | 21.70 |
 | OTA supply (mA, each) | 0.652 | 0.634 | 0.648 | 0.665 |
 | vb_lo, vcm_rf (V) | 1.070, 0.469 | 1.095, 0.399 | 0.915, 0.301 | 0.992, 0.491 |
-| LO swing at the I and Q gates, peak to peak (V) | 1.12, 1.30 | 0.96, 1.40 | 1.33, 1.18 | 1.33, 1.18 |
+| LO swing at the I and Q gates, peak to peak (V) | 1.12, 1.29 | 0.96, 1.40 | 1.33, 1.18 | 1.32, 1.18 |
 | switch conduction angle (deg) | 179 | 178 | 180 | 180 |
+| model gain I, Q (dB) | 27.89, 28.19 | 26.87, 27.68 | 28.33, 28.14 | 28.64, 28.45 |
+| transistor gain I, Q (dB) | 27.84, 28.17 | 26.74, 27.61 | 28.27, 28.11 | 28.62, 28.44 |
+| model loopback error over tag phase (dB) | 0.11 to 0.44 | -0.71 to 0.16 | 0.17 to 0.39 | 0.49 to 0.70 |
+| injection angle from the I axis, loopback bench (deg) | 87.1 | 86.5 | 88.5 | 82.0 |
 
-The noise-figure estimate carries the 50 ohm source at 290 K in both sidebands to the mix nodes
-with a fixed 4.4 dB, under the lowest conversion of this run (tone gain less baseband gain,
-5.1 dB at ss_cold), and adds the baseband's input noise and the switch path's noise at the
-corner's temperature. It is an estimate from `.noise`, since ngspice has no periodic noise
-analysis, and the model's noise_figure row is still open.
+The project row nf_dsb_estimate carries the 50 ohm source at 290 K in both sidebands to the mix
+nodes with a fixed 4.4 dB, under the lowest conversion of the run, and adds the baseband's input
+noise and the noise of two switches in series at the corner's temperature. The model's
+noise_figure row takes the conversion from block runs at each corner and the switches' noise
+through their time-varying conductance, and reads 1 to 1.8 dB lower. Both are estimates from
+`.noise`, since ngspice has no periodic noise analysis.
 
 The drawn core (`make picture`), with the two quads, the RC-CR network and the injection pair:
 
 ![Drawn core](doc/core.png)
 
-### Recorded runs
+## Model
+
+`model/` holds a model of the chain that reads like its equations (`model/demod_model.py`). The
+chain is taken in its differential half circuit: the front end is a Norton source into the RF node,
+and each quad joins the RF node to its mix node through the two conductances that its gates set,
+so both quads load the same RF node and share its charge. Every node is a sum of components at
+f_IF + k f_LO (k from -20 to 20), each switch conductance couples them through its Fourier
+coefficients, and the baseband carries the mix-node difference to the output. The noise figure
+takes the port at 290 K in both sidebands, the switches' thermal noise modulated by their
+conductance at the corner's temperature, and the baseband's input noise from `.noise`. It is an
+estimate, since ngspice has no periodic noise analysis. The loopback keys the injection's Norton
+current at 2 MHz, which splits it into two sidebands of 1/pi each, and turns its carrier phase
+over 1000 seeded random tag phases.
+
+The model bench (`model/bench.py`, bench `model`) takes every parameter from block runs at the
+corner, through the header and netlist that signoff gives it:
+
+| Deck | Gives |
+|---|---|
+| benches/model_frontend.sp | the front end's open-circuit voltage and impedance at the RF pins, with the quads held off, on the grid |
+| benches/model_lo.sp | the gate voltages of both quads (DC and seven harmonics) and the injection's Norton current, on the real LO drive |
+| benches/model_switch.sp | one switch's conductance against its gate voltage, its terminals at vcm_rf |
+| benches/model_baseband.sp | the baseband's transfer at 2 MHz, its mix-node admittance on the grid and its input noise |
+| benches/tone.sp | one transistor run of the whole chain, for model.gain_error_db |
+
+No curve is fitted to the chain's output. The bench took about 2.5 minutes per corner.
+
+### Records on the model
+
+`make model-records` runs the model bench at the four corners and at tt from -40 to 85 C, runs
+the carrier record (`benches/records.toml`, bench `carrier`), and writes the tables below from
+their parameter files (`model/records.py`).
+
+Tag replies at 1000 seeded random carrier phases, from `make model-records` on commit 843f93c
+(the model bench's parameter files at each corner). The gain is the output over the available
+source voltage of the reply's envelope, so an ideal quadrature receiver gives an RSS equal to its
+single-sideband gain at every phase:
+
+| Corner | SSB gain I, Q (dB) | I/Q phase error (deg) | RSS gain over tag phase (dB) | RSS spread (dB) | spread of the I/Q angle less the tag phase (deg) |
+|---|---|---|---|---|---|
+| tt | 27.89, 28.19 | 0.09 | 27.83 to 28.16 | 0.33 | 2.18 |
+| ss_cold | 26.87, 27.68 | 0.26 | 26.79 to 27.67 | 0.88 | 5.77 |
+| ss_hot | 28.33, 28.14 | 0.04 | 28.08 to 28.30 | 0.22 | 1.43 |
+| ff_hot | 28.64, 28.45 | 0.30 | 28.40 to 28.60 | 0.21 | 1.36 |
+
+The RSS moves with the phase only by the two channels' gain difference, which is largest at
+ss_cold (0.8 dB).
+
+The noise figure from the same run, at the four corners and at tt from -40 to 85 C (`signoff sim
+... model --at temp=...`):
+
+| Run | Temperature (C) | NF I (dB) | NF Q (dB) | switch share | baseband share |
+|---|---|---|---|---|---|
+| tt | 27 | 11.15 | 10.72 | 0.26 | 0.66 |
+| ss_cold | -40 | 10.24 | 9.13 | 0.30 | 0.61 |
+| ss_hot | 85 | 12.10 | 12.40 | 0.23 | 0.71 |
+| ff_hot | 85 | 11.88 | 12.19 | 0.22 | 0.71 |
+| tt | -40 | 9.92 | 9.56 | 0.26 | 0.64 |
+| tt | 0 | 10.67 | 10.27 | 0.26 | 0.65 |
+| tt | 50 | 11.56 | 11.10 | 0.27 | 0.66 |
+| tt | 85 | 12.18 | 11.67 | 0.27 | 0.67 |
+
+The shares are of the I channel's output noise; the rest is the port's noise in the other
+harmonic bands and in the two main sidebands.
+
+The carrier record (`model/carrier.py`, `model/carrier_record.py`) keeps every node of the RF
+side, since the carrier is too large for the half circuit. The front end and each baseband are
+linear two-ports from AC runs in differential and common mode, each switch is a table of its
+channel current against its gate and both terminals (a DC sweep of the drawn quad, -0.6 to 2.0 V
+in 20 mV steps), and Newton's method finds the periodic state under the carrier at f_LO by
+harmonic balance. The tone's gain is then taken about that state, with the carrier aligned with
+I and then with Q, as in the blocker bench. The baseband stays linear in this model. Worst
+channel's drop in dB, from the carrier run of `make model-records` on commit d2a7290:
+
+| Corner | gain I, Q (dB) | -20 dBm | -15 dBm | -10 dBm | -5 dBm | 0 dBm | +5 dBm |
+|---|---|---|---|---|---|---|---|
+| tt | 27.84, 28.14 | 0.11 | 0.34 | 1.18 | 2.48 | 6.79 | 12.85 |
+| ss_cold | 26.58, 27.41 | 0.21 | 0.34 | 0.90 | 2.44 | 6.07 | 11.12 |
+| ss_hot | 28.07, 27.87 | 0.23 | 0.37 | 0.77 | 2.19 | 7.47 | 17.13 |
+| ff_hot | 28.53, 28.33 | 0.16 | 0.35 | 1.24 | 2.49 | 7.44 | 15.54 |
+
+Against the blocker bench on transistors (2.60, 2.65, 2.51 and 2.59 dB at -5 dBm, 6.26, 6.54,
+6.74 and 6.13 dB at 0 dBm), the model is within 0.3 dB at -5 dBm and within 1.3 dB at 0 dBm.
+Since its baseband is linear, the drop comes from the switches and the mix nodes and not from the
+OTA. At +5 dBm the RF pins swing from about 0 to 1.6 V at tt; the switches' junctions are in the
+table only as far as they carry the channel's current, so the +5 dBm figures are the least sure.
+The model runs the loopback and the tag phase small-signal only.
+
+## Sequencer
+
+rx_seq is verified in Icarus by two benches, both run by `logic/bench.py` (bench `logic`,
+`make logic-bench`, about 1 s). `logic/tb_rx_seq.sv` compares every output on every cycle with a
+cycle-counting model of the sequence written in the bench: wake-up, the reset length, ready, key
+at 2 MHz only in test mode, two rising and two falling test_mode edges with ready high, edges
+during the settle, enable dropped at 11 points of the sequence, and 20,000 cycles of random
+enable and test_mode activity with 124 resets at random points (seed 1867). It printed
+failures = 0. `logic/tb_rx_seq_reset.sv` starts three copies (clock running, held low, unknown)
+with their inputs unknown and rst_n low, and samples every output for X or Z 651 times through
+release, wake-up and both test_mode edges. It printed reset_unknowns = 0.
+
+`logic/flow.py` (bench `flow`, `make flow`, about 1.5 minutes with two threads) takes rx_seq
+through the stock OpenROAD flow on sky130hd (`logic/flow/config.mk`, `constraint.sdc`): 16 MHz,
+port delays of 20% of the period, and a 5% derate. It then times the routed design with the
+flow's SPEF in OpenSTA, one Liberty view at a time (ss_n40C_1v60 and ff_n40C_1v95), and counts
+the router's violations, the antenna violations and KLayout's DRC markers. The slow view at
+-40 C is the slower at 1.60 V on this layout (47.17 against 47.55 ns of setup slack at
+ss_100C_1v60). The flow's `make lvs` is not run, as it fails as installed.
+
+## Recorded runs on transistors
 
 These two were run on the first cut, before the baseband and bias changes of this version.
 
@@ -252,36 +381,43 @@ mismatch run suggests, and is still 5.5 dB above the 18 dB row.
 ## Building and checking
 
 The project needs `signoff`, this machine's sign-off command, as well as ngspice 45, Icarus
-Verilog 13, GNU make and Python 3 with NumPy. The sky130A kit is found under `$PDK_ROOT`.
+Verilog 13, GNU make, Python 3 with NumPy, and for the sequencer's flow Yosys 0.69, OpenROAD and
+the stock OpenROAD flow under `$FLOW_HOME`, and KLayout 0.30. The sky130A kit is found under
+`$PDK_ROOT`. The datasheet's plots (`make plots`) also need Matplotlib, which CI does not use.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list.
 
 ```
-make check     # builds the sequencer, then runs signoff run whole on each configuration in signoff/
-make test      # tests of the measurement scripts
+make check     # builds the sequencer and the drawn core, then runs signoff run whole on each configuration in signoff/
+make test      # tests of the measurement scripts, the model, the sequencer bench and the flow script
 ```
 
 `make` alone builds the co-simulated sequencer and the GDS of the drawn core (`make layout`,
 from layout/core.py), `make sim` runs the tone bench at typical and prints its figures, and
-`.ci/run` does all of it from a clean clone. The recorded runs outside CI are `make sequence`,
-`make step-check`, `make sweep-angle`, `make sweep-carrier`, `make crossings` and
-`make blocker-mismatch`. `make picture` renders doc/core.png.
+`.ci/run` does all of it from a clean clone. `make logic-bench` and `make flow` run the
+sequencer's bench and flow alone. The recorded runs outside CI are `make model-records`,
+`make sequence`, `make step-check`, `make sweep-angle`, `make sweep-carrier`, `make crossings`
+and `make blocker-mismatch`. `make plots` draws the datasheet's plots from `make model-records`
+and `make check`, and `make picture` renders doc/core.png.
 
-Bench times at tt, read from the run folders of the last `make check`, which ran with the blocker
-mismatch run beside it on the 8-core machine, so each is slower than alone:
+Bench times at tt, read from the run folders of the `make check` of the results, on the 8-core
+machine with the other corners and benches running beside them:
 
-| Bench | ngspice runs | Time |
+| Bench | Runs | Time |
 |---|---|---|
-| tone | 1 transient of 3.7 us at 60 ps | 459 s |
-| blocker | 6 transients, 5 of them at once | 824 s |
-| loopback | 2 transients at once | 338 s |
-| wakeup | 2 transients (27 C and 85 C) | 33 s |
-| stability | 1 AC run of the stage copies, the chain and bias_gen alone | 16 s |
-| baseband | AC, .noise and operating point | 2 s |
+| tone | 1 transient of 3.7 us at 60 ps | 366 s |
+| blocker | 6 transients, 5 of them at once | 694 s |
+| loopback | 2 transients at once | 186 s |
+| model | 4 block runs and 1 tone transient at once, then the model | 151 s |
+| wakeup | 2 transients (27 C and 85 C) | about 30 s |
+| stability | 1 AC run of the stage copies, the chain and bias_gen alone | about 15 s |
+| baseband | AC, .noise and operating point | about 2 s |
+| logic | Icarus, two benches | 1 s |
+| flow | OpenROAD flow, OpenSTA at two views, KLayout DRC | 61 s |
 
-The whole of `.ci/run` on a clean clone of this version, with an empty HOME and nothing else
-running, took 21 min 20 s (demod's spec group 1249 s) and ended with demod SIGNOFF OPEN and quad,
-rccr and inject SIGNOFF PASS.
+That `make check` took 1494 s in demod's spec group and 208 s for its faults.
+
+CI_TIME
 
 ## Layout of the sources
 
@@ -289,8 +425,9 @@ rccr and inject SIGNOFF PASS.
 |---|---|
 | `cells/` | one subcircuit per block: mixer_quad, lo_rccr, inject, bb_fb, bb_ota, bias_gen, and demod above them |
 | `layout/` | core.py, the klayout.db script that draws mixer_quad, lo_rccr and inject |
-| `logic/` | rx_seq.sv and the co-simulation wrapper |
-| `benches/` | ngspice decks, the shared bench networks, chain.py (benches of several transients), measure.py (the fits), sweep.py and crossings.py (recorded runs) and mismatch.toml (the blocker mismatch run) |
+| `logic/` | rx_seq.sv, the co-simulation wrapper, the self-checking bench and the reset test with bench.py that runs them, and the OpenROAD flow (flow/ and flow.py) |
+| `model/` | the chain's model (demod_model.py), its bench (bench.py), the carrier model and its record bench, and records.py |
+| `benches/` | ngspice decks, the model's block decks (model_*.sp), the shared bench networks, chain.py (benches of several transients), measure.py (the fits), sweep.py and crossings.py (recorded runs), mismatch.toml (the blocker mismatch run) and records.toml (the carrier record) |
 | `signoff/` | demod.toml, quad.toml, rccr.toml, inject.toml, the locked demod.limits.toml and the pending list |
-| `tests/` | tests of measure.py; `tests/cases/` holds the decks that they run, `tests/faults/` the planted faults |
-| `doc/` | design review table, design failures, the carrier analysis and the drawn core's picture |
+| `tests/` | tests of measure.py, the model and its bench, the sequencer bench and the flow script; `tests/cases/` holds the decks that they run, `tests/faults/` the planted faults |
+| `doc/` | datasheet, design review table, design failures, the carrier analysis, plots.py and the plots it draws, and the drawn core's picture |

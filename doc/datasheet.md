@@ -51,22 +51,70 @@ to its reset state 3 cycles later.
 
 ## Electrical characteristics
 
-ELECTRICAL_TABLE
+Every figure below comes from one run of the whole sign-off, `make check` on commit 004bfb6, at
+four corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high),
+ss_hot (ss, 1.62 V, 85 C, low) and ff_hot (ff, 1.98 V, 85 C, low). The worst figure is the one
+nearest its limit. "Extracted" means the whole chain with the drawn quads, RC-CR and injection
+taken from their layout (capacitance only) and the bias, baseband and OTA as schematics with
+junction areas and wire loads. "Schematic" means a bench with no drawn block, and "model" the
+Python model with its parameters from block runs at the corner. Gains are the differential
+baseband amplitude at 2 MHz over the available source voltage of the 50 ohm port, with a -40 dBm
+tone 2 MHz above a 915 MHz LO of +4 dBm.
+
+| Parameter | Limit | Worst | At | Range over corners | Source |
+|---|---|---|---|---|---|
+| Conversion gain, each channel | at least 18 dB | 26.74 dB | ss_cold | 26.74 to 28.44 dB | extracted |
+| I/Q phase error | within 5 deg | 0.36 deg | ss_cold | 0.04 to 0.36 deg | extracted |
+| I/Q phase error, mean +/- 3 sigma of 10 mismatch samples | within 5 deg | 4.49 deg | ss_cold | -3.34 to 4.49 deg (tt and ss_cold) | extracted |
+| Gain drop with a -5 dBm carrier at the LO frequency | at most 1 dB | **2.65 dB, not met** | ss_cold | 2.51 to 2.65 dB | extracted |
+| Gain drop with a 0 dBm carrier (goal) | at most 1 dB | **6.74 dB, not met** | ss_hot | 6.13 to 6.74 dB | extracted |
+| Loopback gain less external-tone gain | within 1 dB | 0.43 dB | ff_hot | -0.29 to 0.43 dB | extracted |
+| Loopback error, worst over 1000 tag phases | at most 1 dB | 0.71 dB | ss_cold | 0.39 to 0.71 dB | model |
+| Model gain less transistor gain, worse channel | within 0.5 dB | 0.13 dB | ss_cold | 0.03 to 0.13 dB | model and extracted |
+| DSB noise figure at 2 MHz, estimate from .noise | at most 16 dB | 12.40 dB | ss_hot | 10.24 to 12.40 dB | model |
+| Wake-up, enable to output common mode within 10 mV, no LO | at most 5 us | 0.82 us | tt | 0.76 to 0.82 us | schematic |
+| Bias settling, vb_lo and vcm_rf within 1 mV of final | at most 0.95 us | 0.94 us | ss_cold | 0.76 to 0.94 us | schematic |
+| Supply current in receive mode | at most 1.5 mA at tt | 1.41 mA | tt | | schematic |
+| Power-down current at 85 C (goal) | at most 1 uA | 0.43 uA | ff_hot | 0.010 to 0.43 uA | schematic |
+| Baseband -3 dB band, low edge | at most 40 kHz (25 kHz at tt) | 27.7 kHz | ss_hot | 17.4 to 27.7 kHz | schematic |
+| Baseband -3 dB band, high edge | at least 3 MHz | 7.55 MHz | ff_hot | 7.55 to 9.13 MHz | schematic |
+| Phase margin, baseband differential loop | at least 60 deg | 68.3 deg | ss_hot | 68.3 to 79.0 deg | schematic |
+| Phase margin, baseband common-mode loop | at least 45 deg | 74.4 deg | ff_hot | 74.4 to 75.7 deg | schematic |
+| Phase margin, vcm_rf buffer | at least 45 deg | 56.5 deg | ss_cold | 56.5 to 62.8 deg | extracted |
+| Switch gate peak against vss | at most 1.95 V | 1.79 V | ss_cold | 1.56 to 1.79 V | extracted |
+| Switch gate peak against its source or drain | at most 1.95 V | 1.40 V | ss_cold | 1.15 to 1.40 V | extracted |
+| 2 fLO ripple at the OTA gates, -5 dBm carrier | at most 20 mV | 5.2 mV | ss_cold | 4.7 to 5.2 mV | extracted |
+| OTA tail headroom | at least 100 mV | 230 mV | ss_cold | 230 to 752 mV | schematic |
+| Least saturation margin of the OTA and CMFB | at least 0 mV | 47.8 mV | ss_hot | 47.8 to 83.3 mV | schematic |
+| Switch on-resistance (quad alone) | at most 180 ohm | 150.9 ohm | ss_hot | 106.4 to 150.9 ohm | extracted quad |
+| RC-CR I/Q phase difference (RC-CR alone) | 87 to 93 deg | 90.46 deg | ss_cold | 89.46 to 90.46 deg | extracted RC-CR |
+| Injection keyed over idle (injection pair alone) | at least 38 dB | 43.3 dB | ss_hot | 43.3 to 50.7 dB | extracted injection |
+| Sequencer bench failures | 0 | 0 | RTL | | Icarus |
+| Sequencer unknown outputs after reset | 0 | 0 | RTL | | Icarus |
+| Sequencer setup slack, 5% derate | at least 0 ns | 47.17 ns | ss_n40C_1v60 | | OpenROAD flow, OpenSTA |
+| Sequencer hold slack, 5% derate | at least 0 ns | 0.21 ns | ff_n40C_1v95 | | OpenROAD flow, OpenSTA |
+| Sequencer routing and DRC violations | 0 | 0 | | | OpenROAD flow, KLayout |
+
+The last three lines of the analog part come from the drawn blocks' own sign-off configurations
+(quad, rccr and inject), run in the same `make check`.
 
 ## Typical curves
 
 Gain of the worse channel against the carrier at the LO frequency, from the model's carrier record
-at the four corners, with the transistor figures of the blocker bench at -5 and 0 dBm:
+at the four corners (`make model-records`). The crosses are the transistor drops of the blocker
+bench at -5 and 0 dBm (`make check`), taken from the model's gain without carrier:
 
 ![Gain against carrier level](gain_carrier.png)
 
 Gain of I (thin), Q (dashed) and their RSS (thick) for a tag reply at random carrier phase, from
-the model at the four corners. The RSS stays within RSS_SPREAD of the single-sideband gain:
+the model at the four corners, from `make model-records`. Over 1000 random phases the RSS moves
+by 0.21 to 0.88 dB, the most at ss_cold, where the two channels differ by 0.8 dB:
 
 ![Gain over tag phase](gain_tag_phase.png)
 
-Wake-up at tt on transistors (wakeup bench): enable at 0.1 us, the bias nodes settled by about
-0.9 us, and the output common mode within 10 mV of final by WAKE_TT:
+Wake-up at tt on transistors (the wakeup bench, `make plots`): enable rises at 1 us, and the bias
+nodes and the output common mode settle within the next microsecond (0.82 us to within 10 mV of
+final in `make check`):
 
 ![Wake-up](wakeup.png)
 
@@ -97,23 +145,23 @@ never adjusted per part or per corner.
 3. Wait for ready, 43 clock cycles (2.7 us) after enable.
 4. From ready on, record the differential I and Q outputs for at least two periods of 2 MHz
    (1 us).
-5. Fit a DC term, a slope, and the 2 MHz tone with its odd harmonics to each output, by least
+5. Fit a DC term, a slope, and the 2 MHz tone with its harmonics to each output, by least
    squares, and take the 2 MHz amplitudes A_I and A_Q (volts, differential).
 
 The loopback gain is
 
     G_loop = 20 log10( sqrt(A_I^2 + A_Q^2) / 6.37 mV )
 
-The injection's carrier phase lands at 81 to 88 degrees from the I axis (loopback bench), so A_Q
+The injection's carrier phase lands at 82 to 89 degrees from the I axis (loopback bench), so A_Q
 carries almost all of it. Because I and Q are in quadrature with nearly equal gains, the RSS does
 not depend on that phase: over 1000 random phases the model keeps the loopback within
-LOOP_MODEL of the external-tone gain at every corner.
+0.71 dB of the external-tone gain at every corner.
 
 ### Limits
 
 The loopback gain tracks the gain for an external tone, taken as the power mean of the two
-channels, within LOOP_TRAN on transistors at the four corners. The conversion gain must be at
-least 18 dB, so a part passes when G_loop is at least 19 dB. Its upper limit is 31 dB, which is
+channels, within -0.29 to +0.43 dB on transistors at the four corners. The conversion gain must
+be at least 18 dB, so a part passes when G_loop is at least 19 dB. Its upper limit is 31 dB, which is
 2.4 dB above the highest gain met at any corner.
 
 The I channel adds almost nothing to the RSS, so the loopback does not test it: an I channel
@@ -131,4 +179,27 @@ angle is within a few degrees of 90 and mismatch moves it by about as much.
 
 ## Not run or not met
 
-NOT_MET
+- **The -5 dBm carrier costs 2.51 to 2.65 dB** against the 1 dB limit, and a 0 dBm carrier 6.1 to
+  6.7 dB against the 1 dB goal. The row stays open with its best figure and three recorded
+  attempts (doc/failures.md, doc/carrier_analysis.md). The model gives the same drop with a linear
+  baseband, so it comes from the switches and the mix nodes. 2 dB more LO at the gates took the
+  worst corner to 1.83 dB at a cost of 1.1 dB of gain, and the weak arm's gate swing is the next
+  lever.
+- **The loopback does not test the I channel.** The injection reaches the mixers 82 to 89 degrees
+  from the I axis, so a dead I channel moves G_loop by about 0.01 dB.
+- **Crossings of process, supply, temperature and R and C that the four corners leave out** were
+  run outside CI (`make crossings`, README). Three miss: the loopback where resistors and
+  capacitors move apart (-1.37 and -1.22 dB with the earlier coupling MIM), the loopback at ff,
+  1.62 V, 85 C with both high (-5.28 dB, cause not found), and the bias settling at two
+  crossings (1.205 and 0.966 us against 0.95 us). They were not run again after the coupling MIM
+  was retrimmed.
+- **Small margins:** bias settling holds at ss_cold by 8 ns, and the I/Q phase in mismatch at
+  ss_cold by 0.51 degrees.
+- **Not run:** the loopback with the LO away from +4 dBm, so no LO tolerance is given for the
+  test; mismatch of the loopback and of the model; a layout of the bias, baseband and OTA blocks
+  (they are simulated as schematics with estimated wire loads); the flow's LVS, which fails as
+  installed; a periodic noise analysis, which ngspice lacks, so every noise figure is an estimate
+  from `.noise`.
+- The model's injection path reads about 0.2 dB above the transistors at ss_hot (model 0.17 to
+  0.39 dB over tag phase, transistors -0.07 dB at their one phase).
+- Every open item stands in the project's pending list, which CI prints.

@@ -248,7 +248,7 @@ ss_100C_1v60). The flow's `make lvs` is not run, as it fails as installed.
 
 ## Recorded runs on transistors
 
-These two were run on the first cut, before the baseband and bias changes of this version.
+These two were run on the first cut, before the later baseband and bias changes.
 
 The tone bench at typical with a maximum step of 60 ps and of 19.9 ps (`make step-check`; a
 step of exactly 20 ps stops ngspice with "timestep too small" at the clock's fall at 93.75 ns):
@@ -282,7 +282,8 @@ The blocker bench at its two worst corners over the levers of the carrier analys
 gives the worst channel with the carrier aligned with I, then with Q. The reference gain is the
 run without carrier at ss_cold. The first nine rows come from the whole sweep on the circuit before
 the CMFB degeneration was halved. The LO rows were then run again with the blocker's LO edited as
-meant (`python3 benches/sweep.py carrier 0 9 10 3`, on this circuit), since the whole sweep had
+meant (`python3 benches/sweep.py carrier 0 9 10 3`, on the circuit before the coupling MIM was
+retrimmed, which is unkeyed in the blocker bench), since the whole sweep had
 varied the loopback's LO by mistake, and gave the same "as designed" figures to the last digit.
 The last three rows came from a third run (`python3 benches/sweep.py carrier 11 12 13`), in which
 the switch width was changed in the drawn quad (its GDS drawn again) and in its schematic alike.
@@ -318,8 +319,8 @@ makes it worse (3.50 dB). Only the gate swing moves it far: 2 dB more LO takes t
 ### Crossings
 
 Each block's shortest bench at the crossings that the four corners leave out (`make crossings`,
-940 s, on this circuit). Res and cap are set apart from a header of the project's own, since
-signoff's corners move them together.
+799 s, on this circuit with the retrimmed coupling MIM). Res and cap are set apart from a header
+of the project's own, since signoff's corners move them together.
 
 | Crossing | Process | vdd (V) | Temperature (C) | Res | Cap |
 |---|---|---|---|---|---|
@@ -341,23 +342,23 @@ signoff's corners move them together.
 | stability.pm_diff_deg | at least 60 | 67.98 | 76.02 | 81.42 | 75.98 | 77.24 | 69.14 | 81 |
 | stability.pm_cm_deg | at least 45 | 72.72 | 77.26 | 85.88 | 74.86 | 74.83 | 74.61 | 75.5 |
 | stability.pm_vcm_deg | at least 45 | 61 | 67.21 | 56.58 | 57.4 | 59.09 | 57.53 | 58.67 |
-| wakeup.wake_us | at most 5 | 0.639 | 0.8936 | 1.275 | 0.9402 | 0.6655 | 0.7962 | 0.704 |
-| wakeup.bias_us | at most 0.95 | 0.7449 | 0.8274 | **1.205** (missed) | **0.9664** (missed) | 0.7981 | 0.8602 | 0.8269 |
+| wakeup.wake_us | at most 5 | 0.6391 | 0.8944 | 1.275 | 0.9408 | 0.6656 | 0.7973 | 0.7043 |
+| wakeup.bias_us | at most 0.95 | 0.7448 | 0.8271 | **1.206** (missed) | **0.9665** (missed) | 0.798 | 0.8614 | 0.8268 |
 | wakeup.ipd_ua |  | 0.0001569 | 0.2503 | 0.25 | 0.002709 | 0.002709 | 0.0001569 | 0.4271 |
 | quad.ron_ohm | at most 180 | 108.4 | 106.4 | 106.4 | 108.5 | 108.5 | 108.4 | 106.4 |
 | rccr.iq_phase_deg | 87 to 93 | 89.4 | 89.48 | 90.56 | 89.7 | 90.25 | 89.63 | 90.28 |
 | rccr.split_db |  | 1.467 | 0.9539 | -3.794 | -1.215 | -1.044 | -0.9734 | -1.322 |
-| inject.on_off_db | at least 38 | 45.33 | 46.42 | 46.4 | 48.87 | 48.84 | 45.33 | 50.66 |
-| loopback.error_db | -1 to 1 | 0.1121 | -0.5592 | **-5.276** (missed) | **-1.366** (missed) | 0.8941 | **-1.217** (missed) | 0.7848 |
+| inject.on_off_db | at least 38 | 45.32 | 46.42 | 46.4 | 48.86 | 48.83 | 45.32 | 50.65 |
+| loopback.error_db | -1 to 1 | 0.62 | -0.135 | **-5.158** (missed) | -0.9716 | **1.337** (missed) | -0.8227 | **1.227** (missed) |
 
 Each bench ran once per crossing with the drawn cells extracted (capacitance only), no mismatch
-and seed 1, and ipd_ua is taken at the crossing's own temperature. Three cases miss and stand in
-`signoff/pending`: the loopback where res and cap move apart (-1.37 and -1.22 dB), which the
-RC replica of DR5 cannot cancel; the loopback at ff, 1.62 V and 85 C with res and cap high
-(-5.28 dB), where the RC-CR's I/Q split reaches -3.79 dB and whose cause is not found yet; and
-the bias settling at that crossing and at tt with res high and cap low (1.205 and 0.966 us). The
-saturation margin at ff and 1.62 V missed before the CMFB degeneration was halved (-4.7 and
--21.4 mV in the run before this one) and now holds.
+and seed 1, and ipd_ua is taken at the crossing's own temperature. The misses stand in
+`signoff/pending`. The loopback where res and cap move apart reads +1.34 dB at tt and +1.23 dB at
+ff_hot with res low and cap high, which the RC replica of DR5 cannot cancel; before the coupling
+MIM was retrimmed the same cases missed on the other side (-1.37 and -1.22 dB with res high and
+cap low), and those now read -0.97 and -0.82 dB. The loopback at ff, 1.62 V and 85 C with res and
+cap high reads -5.16 dB, where the RC-CR's I/Q split reaches -3.79 dB, and its cause is not found
+yet. The bias settles in 1.206 us at that crossing and 0.967 us at tt with res high and cap low.
 
 ### Blocker in mismatch
 

@@ -112,6 +112,13 @@ by 0.21 to 0.88 dB, the most at ss_cold, where the two channels differ by 0.8 dB
 
 ![Gain over tag phase](gain_tag_phase.png)
 
+DSB noise figure of the worse channel against temperature at tt, from the model (`make
+model-records`), an estimate from `.noise` with the port at 290 K:
+
+| Temperature (C) | -40 | 0 | 27 | 50 | 85 |
+|---|---|---|---|---|---|
+| Noise figure (dB) | 9.92 | 10.67 | 11.15 | 11.56 | 12.18 |
+
 Wake-up at tt on transistors (the wakeup bench, `make plots`): enable rises at 1 us, and the bias
 nodes and the output common mode settle within the next microsecond (0.82 us to within 10 mV of
 final in `make check`):
@@ -188,11 +195,11 @@ angle is within a few degrees of 90 and mismatch moves it by about as much.
 - **The loopback does not test the I channel.** The injection reaches the mixers 82 to 89 degrees
   from the I axis, so a dead I channel moves G_loop by about 0.01 dB.
 - **Crossings of process, supply, temperature and R and C that the four corners leave out** were
-  run outside CI (`make crossings`, README). Three miss: the loopback where resistors and
-  capacitors move apart (-1.37 and -1.22 dB with the earlier coupling MIM), the loopback at ff,
-  1.62 V, 85 C with both high (-5.28 dB, cause not found), and the bias settling at two
-  crossings (1.205 and 0.966 us against 0.95 us). They were not run again after the coupling MIM
-  was retrimmed.
+  run outside CI (`make crossings`, README). These miss: the loopback where resistors and
+  capacitors move apart (+1.34 dB at tt and +1.23 dB at ff, 1.98 V, 85 C, resistors low and
+  capacitors high), which the injection's RC replica cannot cancel; the loopback at ff, 1.62 V,
+  85 C with both high (-5.16 dB, cause not found); and the bias settling at two crossings (1.206
+  and 0.967 us against 0.95 us).
 - **Small margins:** bias settling holds at ss_cold by 8 ns, and the I/Q phase in mismatch at
   ss_cold by 0.51 degrees.
 - **Not run:** the loopback with the LO away from +4 dBm, so no LO tolerance is given for the

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the recorded runs (make plots): the carrier record, the tag-phase
-record and the wake-up transient."""
 import csv
 import re
 import sys

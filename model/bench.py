@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Model bench: block runs at the corner give the model's parameters, and one transistor run of
-the chain gives the gains that the model is held to."""
 import math
 import os
 import sys

@@ -1,17 +1,3 @@
-"""The chain under a carrier at f_LO: harmonic balance of the whole circuit, then the tone's
-gain about that periodic state.
-
-The carrier is too large for the half circuit of demod_model, so every node of the RF side is
-kept: the RF pins rp and rn and the four mix nodes. The front end and each baseband are linear
-two-ports, given by their differential and common-mode admittances per pin,
-
-    Y_pp = (Y_dm + Y_cm) / 2,    Y_pn = (Y_cm - Y_dm) / 2,
-
-and each switch carries the current i(v_g, v_a, v_b) of a table from the transistor, from its
-terminal a to b. With every node written as v(t) = sum_n V_n exp(j n w_LO t), Newton's method
-solves  Y V + I_switch(V) = J,  whose Jacobian is Y plus the conversion matrices of di/dv_a and
-di/dv_b over the period. The same conversion matrices, on the grid w_IF + k w_LO, carry the tone.
-"""
 import math
 
 import numpy as np
@@ -78,6 +64,21 @@ def pair_matrix(dm, cm):
 
 
 class Carrier:
+    """The chain under a carrier at f_LO: harmonic balance of the whole circuit, then the tone's
+    gain about that periodic state.
+
+    The carrier is too large for the half circuit of demod_model, so every node of the RF side is
+    kept: the RF pins rp and rn and the four mix nodes. The front end and each baseband are linear
+    two-ports, given by their differential and common-mode admittances per pin,
+
+        Y_pp = (Y_dm + Y_cm) / 2,    Y_pn = (Y_cm - Y_dm) / 2,
+
+    and each switch carries the current i(v_g, v_a, v_b) of a table from the transistor, from its
+    terminal a to b. With every node written as v(t) = sum_n V_n exp(j n w_LO t), Newton's method
+    solves  Y V + I_switch(V) = J,  whose Jacobian is Y plus the conversion matrices of di/dv_a and
+    di/dv_b over the period. The same conversion matrices, on the grid w_IF + k w_LO, carry the tone.
+    """
+
     def __init__(self, params, ports, table, vcm):
         self.params, self.table, self.vcm = params, table, vcm
         self.harmonics = params.harmonics

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Carrier record bench: the model's gain drop against carrier level, from block runs at the
-corner. It runs outside CI, through benches/records.toml."""
 import math
 import os
 import sys

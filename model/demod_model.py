@@ -1,17 +1,3 @@
-"""Linear periodically time-varying model of the demodulator chain.
-
-The chain is taken in its differential half circuit. The RF node r sees the front end as a
-Norton source, and each quad joins r to its mix node m through the two conductances that its
-gates set, g1 (lo_p) and g2 (lo_n):
-
-    current from r into the quad    (g1 + g2) v_r - (g1 - g2) v_m
-    current from the quad into m    (g1 - g2) v_r - (g1 + g2) v_m
-
-Both quads hang on the same r, so the charge that one commutates reaches the other. The mix
-node is loaded by the baseband's input admittance, and the baseband carries the mix-node
-difference to the output. Every voltage is a sum of components at w_k = w_IF + k w_LO, and a
-conductance g(t) with Fourier coefficients G_n couples them as (g v)_k = sum_j G_(k-j) v_j.
-"""
 import json
 import math
 from dataclasses import dataclass
@@ -191,7 +177,20 @@ def signed(values, frequencies):
 
 
 class Chain:
-    """Nodes r, m_i, m_q of the half circuit, each at w_k for k = -K..K."""
+    """Nodes r, m_i, m_q of the half circuit, each at w_k for k = -K..K.
+
+    The chain is taken in its differential half circuit. The RF node r sees the front end as a
+    Norton source, and each quad joins r to its mix node m through the two conductances that its
+    gates set, g1 (lo_p) and g2 (lo_n):
+
+        current from r into the quad    (g1 + g2) v_r - (g1 - g2) v_m
+        current from the quad into m    (g1 - g2) v_r - (g1 + g2) v_m
+
+    Both quads hang on the same r, so the charge that one commutates reaches the other. The mix
+    node is loaded by the baseband's input admittance, and the baseband carries the mix-node
+    difference to the output. Every voltage is a sum of components at w_k = w_IF + k w_LO, and a
+    conductance g(t) with Fourier coefficients G_n couples them as (g v)_k = sum_j G_(k-j) v_j.
+    """
 
     def __init__(self, params):
         self.params = params

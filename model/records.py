@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Records on the model, too long for CI, from the parameter files that model bench runs leave."""
 import argparse
 import csv
 import math

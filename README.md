@@ -46,7 +46,8 @@ enabled reruns the settle sequence.
 ## Results
 
 The main table is the whole sign-off, `make check` (`signoff run` on each configuration in
-`signoff/`), run on commit 004bfb6, whose circuits, benches and model are those of this version.
+`signoff/`), run on commit 004bfb6 and again by `.ci/run` on commit bb81eb3, which gave the same
+figures; the circuits and benches of both are those of this version.
 demod ended SIGNOFF OPEN, and quad, rccr and inject ended SIGNOFF PASS. Corners: tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 85 C, res and cap low),
 ff_hot (ff, 1.98 V, 85 C, res and cap low).
@@ -418,7 +419,10 @@ machine with the other corners and benches running beside them:
 
 That `make check` took 1494 s in demod's spec group and 208 s for its faults.
 
-CI_TIME
+The whole of `.ci/run` on a clean clone of commit bb81eb3, with an empty HOME and nothing else
+running, took 22 min 22 s (demod's spec group 1096 s, its faults 218 s), gave the same figures as
+that `make check` to the last digit printed, and ended with demod SIGNOFF OPEN and quad, rccr and
+inject SIGNOFF PASS. The commits after bb81eb3 change only documents.
 
 ## Layout of the sources
 

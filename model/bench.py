@@ -89,7 +89,7 @@ def on_grid(name):
     return ordered
 
 
-def lo_parameters(text):
+def lo_parameters():
     """Gate harmonics and the injection's Norton current over the last whole LO periods."""
     rows = read_rows("lo_gates.dat", 9)
     time = rows[:, 0]
@@ -122,15 +122,19 @@ def switch_table():
     return {"vg": rows[:, 0].tolist(), "g": rows[:, 1].tolist()}
 
 
-def block_runs():
+def block_jobs():
+    """The block decks that give the model's parameters, by run name."""
     settings = grid_settings()
-    jobs = {
+    return {
         "frontend": ("benches/model_frontend.sp", dict(stimulus(0), **settings)),
         "lo": ("benches/model_lo.sp", dict(stimulus(1.0), **lo_settings())),
         "switch": ("benches/model_switch.sp", stimulus(0)),
         "baseband": ("benches/model_baseband.sp", dict(stimulus(0), **settings)),
-        "tone": ("benches/tone.sp", {}),
     }
+
+
+def run_all(jobs):
+    """Each job its own ngspice process, all at once; their logs by run name."""
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         futures = {name: pool.submit(chain.run, deck, name, params, False)
                    for name, (deck, params) in jobs.items()}
@@ -138,7 +142,7 @@ def block_runs():
 
 
 def parameters(texts):
-    gates, injection = lo_parameters(texts["lo"])
+    gates, injection = lo_parameters()
     h_if = read_rows("baseband_h.dat", 3)
     if len(h_if) != 1:
         raise BenchError("baseband_h.dat: one frequency expected")
@@ -196,7 +200,7 @@ def figures(params, transistor):
 
 def main():
     try:
-        texts = block_runs()
+        texts = run_all(dict(block_jobs(), tone=("benches/tone.sp", {})))
         data = parameters(texts)
         path = folder() / PARAMS_FILE
         model.save_params(path, data)

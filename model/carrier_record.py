@@ -2,7 +2,6 @@
 import math
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -19,6 +18,11 @@ import demod_model as model  # noqa: E402
 
 LEVELS_DBM = (-20, -15, -10, -5, 0, 5)
 TABLE = {"vg_stop": 2.2, "vg_step": 0.05, "v_start": -0.6, "v_stop": 2.0, "v_step": 0.02}
+
+
+def level_key(dbm):
+    """How a carrier level is named in the printed figures: m5 for -5 dBm, p0 for 0 dBm."""
+    return f"m{-dbm}" if dbm < 0 else f"p{dbm}"
 
 
 def emf_of(dbm):
@@ -67,18 +71,6 @@ def table():
     return carrier.Table(TABLE["vg_step"] * np.arange(gates), v, current)
 
 
-def block_runs():
-    settings = bench.grid_settings()
-    jobs = [("benches/model_frontend.sp", "frontend", dict(bench.stimulus(0), **settings)),
-            ("benches/model_lo.sp", "lo", dict(bench.stimulus(1.0), **bench.lo_settings())),
-            ("benches/model_baseband.sp", "baseband", dict(bench.stimulus(0), **settings)),
-            ("benches/model_switch.sp", "switch", bench.stimulus(0)),
-            ("benches/model_table.sp", "table", TABLE)]
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        texts = list(pool.map(lambda job: chain.run(job[0], job[1], job[2], False), jobs))
-    return dict(zip(("frontend", "lo", "baseband", "switch", "table"), texts))
-
-
 def record(network):
     """Drop of each channel at each level, the worse of the carrier aligned to I and to Q, as in
     the blocker bench."""
@@ -95,7 +87,7 @@ def record(network):
             outputs = network.tone(network.periodic_state(emf, phase, state))
             drops.append([20 * math.log10(abs(before) / abs(after))
                           for before, after in zip(reference, outputs)])
-        name = f"m{-dbm}" if dbm < 0 else f"p{dbm}"
+        name = level_key(dbm)
         figures[f"drop_{name}_db"] = max(max(pair) for pair in drops)
         figures[f"drop_{name}_i_db"] = max(pair[0] for pair in drops)
         figures[f"drop_{name}_q_db"] = max(pair[1] for pair in drops)
@@ -106,7 +98,7 @@ def record(network):
 
 def main():
     try:
-        texts = block_runs()
+        texts = bench.run_all(dict(bench.block_jobs(), table=("benches/model_table.sp", TABLE)))
         data = bench.parameters(texts)
         params = model.parse_params(data)
         network = carrier.Carrier(params, ports(), table(), data["vcm_rf"])

@@ -11,6 +11,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import carrier_record  # noqa: E402
 import demod_model as model  # noqa: E402
 
 PHASE_SAMPLES = 1000
@@ -84,7 +85,8 @@ def noise_record(runs):
     return lines
 
 
-LEVELS = (("m20", "-20"), ("m15", "-15"), ("m10", "-10"), ("m5", "-5"), ("p0", "0"), ("p5", "+5"))
+LEVELS = tuple((carrier_record.level_key(dbm), f"{dbm:+d}" if dbm else "0")
+               for dbm in carrier_record.LEVELS_DBM)
 
 
 def printed(path):

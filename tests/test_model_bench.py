@@ -46,7 +46,7 @@ class Files(unittest.TestCase):
                    np.ones_like(time), np.ones_like(time), 1e-4 * np.cos(wt), -1e-4 * np.cos(wt),
                    np.zeros_like(time), np.zeros_like(time)]
         self.write("lo_gates.dat", np.column_stack(columns))
-        gates, injection = bench.lo_parameters("")
+        gates, injection = bench.lo_parameters()
         first = complex(*gates["li_p"]["harmonics"][0])
         self.assertAlmostEqual(gates["li_p"]["dc"], 1.0, places=4)
         self.assertAlmostEqual(abs(first), 0.5, places=3)
@@ -62,7 +62,7 @@ class Files(unittest.TestCase):
         time = np.arange(0, 10 / bench.F_LO, 5e-12)
         self.write("lo_gates.dat", np.column_stack([time] + [np.ones_like(time)] * 8))
         with self.assertRaises(bench.BenchError):
-            bench.lo_parameters("")
+            bench.lo_parameters()
 
     def test_grid_order(self):
         # the IF grid is laid out from k = -K to K, each value at its own frequency

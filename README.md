@@ -46,8 +46,8 @@ enabled reruns the settle sequence.
 ## Results
 
 The main table is the whole sign-off, `make check` (`signoff run` on each configuration in
-`signoff/`), run on commit 004bfb6 and again by `.ci/run` on commit bb81eb3, which gave the same
-figures; the circuits and benches of both are those of this version.
+`signoff/`), run on commit 004bfb6 and again by `.ci/run` on commits bb81eb3 and 1c8e2ef, which
+gave the same figures; the circuits and benches of both are those of this version.
 demod ended SIGNOFF OPEN, and quad, rccr and inject ended SIGNOFF PASS. Corners: tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 85 C, res and cap low),
 ff_hot (ff, 1.98 V, 85 C, res and cap low).
@@ -419,10 +419,11 @@ machine with the other corners and benches running beside them:
 
 That `make check` took 1494 s in demod's spec group and 208 s for its faults.
 
-The whole of `.ci/run` on a clean clone of commit bb81eb3, with an empty HOME and nothing else
-running, took 22 min 22 s (demod's spec group 1096 s, its faults 218 s), gave the same figures as
-that `make check` to the last digit printed, and ended with demod SIGNOFF OPEN and quad, rccr and
-inject SIGNOFF PASS. The commits after bb81eb3 change only documents.
+The whole of `.ci/run` on a clean clone took 22 min 22 s on commit bb81eb3 (demod's spec group
+1096 s, its faults 218 s) and 28 min 8 s on commit 1c8e2ef (faults 253 s), with an empty HOME and
+nothing else running. Both gave the same figures as that `make check` to the last digit printed,
+and ended with demod SIGNOFF OPEN and quad, rccr and inject SIGNOFF PASS. The commit after 1c8e2ef
+changes only this README.
 
 ## Layout of the sources
 

@@ -29,8 +29,10 @@ check: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # MEASUREMENT TESTS
+# numpy's BLAS takes its thread count at the first import in the process, which under unittest
+# discover is whichever test module comes first, so the limit is set here
 test:
-	$(PYTHON) -m unittest discover -s tests -v
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m unittest discover -s tests -v
 
 clean:
 	rm -rf build

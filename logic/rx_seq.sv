@@ -1,4 +1,4 @@
-// Receive sequencer that times the wake-up, the baseband settle and the loopback key.
+// Receive sequencer that times the wake-up, the baseband settle and the loopback keys.
 `timescale 1ns / 1ps
 
 module rx_seq (
@@ -9,6 +9,7 @@ module rx_seq (
   output logic pd,
   output logic bb_rst,
   output logic key,
+  output logic key_q,
   output logic ready
 );
 
@@ -74,16 +75,20 @@ module rx_seq (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       key <= 1'b0;
+      key_q <= 1'b0;
       key_count <= '0;
     end else if (!enabled || !testing) begin
       key <= 1'b0;
+      key_q <= 1'b0;
       key_count <= '0;
     end else if (start) begin
       key <= 1'b1;
+      key_q <= 1'b0;
       key_count <= '0;
     end else begin
       key_count <= key_count + 2'd1;
       if (key_count == 2'd3) key <= ~key;
+      if (key_count == 2'd1) key_q <= key;  // two cycles behind key
     end
   end
 

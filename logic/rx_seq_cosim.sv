@@ -3,7 +3,7 @@
 
 module rx_seq_cosim (
   input  wire [3:0] inputs,   // clk, rst_n, enable, test_mode
-  output wire [3:0] outputs   // pd_n, bb_rst_n, key, ready
+  output wire [4:0] outputs   // pd_n, bb_rst_n, key, key_q, ready
 );
 
   wire pd;
@@ -17,13 +17,14 @@ module rx_seq_cosim (
     .test_mode (inputs[0]),
     .pd        (pd),
     .bb_rst    (bb_rst),
-    .key       (outputs[1]),
+    .key       (outputs[2]),
+    .key_q     (outputs[1]),
     .ready     (outputs[0])
   );
 
   // d_cosim holds every output at 0 until the first clock edge applies the reset.
   // pd and bb_rst leave inverted, so that those zeros already read as the reset state.
-  assign outputs[3] = ~pd;
-  assign outputs[2] = ~bb_rst;
+  assign outputs[4] = ~pd;
+  assign outputs[3] = ~bb_rst;
 
 endmodule

@@ -8,6 +8,7 @@ module tb_rx_seq;
   localparam int ResetCycles = 24;
   localparam int ReadyCycles = 16;
   localparam int KeyHalfCycles = 4;    // 2 MHz
+  localparam int KeyLagCycles = 2;     // key_q behind key, a quarter period
   localparam int SettleSamples = ResetCycles + ReadyCycles + 8;
   localparam int WaitLimit = 8;
   localparam int RandomCycles = 20000;
@@ -21,6 +22,7 @@ module tb_rx_seq;
   logic pd;
   logic bb_rst;
   logic key;
+  logic key_q;
   logic ready;
 
   rx_seq dut (.*);
@@ -78,12 +80,14 @@ module tb_rx_seq;
   logic model_pd;
   logic model_bb_rst;
   logic model_key;
+  logic model_key_q;
   logic model_ready;
 
   assign model_pd = age < 0;
   assign model_bb_rst = age < ResetCycles;
   assign model_ready = age >= ResetCycles + ReadyCycles;
   assign model_key = model_keyed && age >= 0 && (age / KeyHalfCycles) % 2 == 0;
+  assign model_key_q = model_keyed && age >= KeyLagCycles && ((age - KeyLagCycles) / KeyHalfCycles) % 2 == 0;
 
   // COMPARISON
   int failures = 0;
@@ -103,6 +107,7 @@ module tb_rx_seq;
     compare("pd", pd, model_pd);
     compare("bb_rst", bb_rst, model_bb_rst);
     compare("key", key, model_key);
+    compare("key_q", key_q, model_key_q);
     compare("ready", ready, model_ready);
   end
 
@@ -113,6 +118,7 @@ module tb_rx_seq;
     int reset_length;
     int ready_delay;
     int wrong_key;
+    int wrong_key_q;
 
     delay = 0;
     do begin
@@ -125,17 +131,22 @@ module tb_rx_seq;
     reset_length = -1;
     ready_delay = -1;
     wrong_key = 0;
+    wrong_key_q = 0;
     for (int sample = 0; sample < SettleSamples; sample++) begin
       if (sample > 0) @(negedge clk);
       if (bb_rst !== 1'b1 && reset_length < 0) reset_length = sample;
       if (ready === 1'b1 && ready_delay < 0) ready_delay = sample - reset_length;
       if (key !== (keyed && (sample / KeyHalfCycles) % 2 == 0)) wrong_key++;
+      if (key_q !== (keyed && sample >= KeyLagCycles && ((sample - KeyLagCycles) / KeyHalfCycles) % 2 == 0))
+        wrong_key_q++;
     end
     if (reset_length != ResetCycles) fail($sformatf("%s: bb_rst high for %0d cycles, expected %0d", name,
                                                     reset_length, ResetCycles));
     if (ready_delay != ReadyCycles) fail($sformatf("%s: ready %0d cycles after bb_rst, expected %0d", name,
                                                    ready_delay, ReadyCycles));
     if (wrong_key > 0) fail($sformatf("%s: key wrong in %0d of %0d cycles", name, wrong_key, SettleSamples));
+    if (wrong_key_q > 0) fail($sformatf("%s: key_q wrong in %0d of %0d cycles", name, wrong_key_q,
+                                        SettleSamples));
   endtask
 
   task automatic expect_power_down(input string name);
@@ -145,7 +156,8 @@ module tb_rx_seq;
     do begin
       @(negedge clk);
       delay++;
-    end while (!(pd === 1'b1 && bb_rst === 1'b1 && key === 1'b0 && ready === 1'b0) && delay < WaitLimit);
+    end while (!(pd === 1'b1 && bb_rst === 1'b1 && key === 1'b0 && key_q === 1'b0 && ready === 1'b0) &&
+               delay < WaitLimit);
     if (delay != SyncCycles) fail($sformatf("%s: reset state after %0d cycles, expected %0d", name, delay,
                                             SyncCycles));
   endtask

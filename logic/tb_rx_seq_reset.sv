@@ -31,16 +31,17 @@ module tb_rx_seq_reset;
   logic [Instances-1:0] pd;
   logic [Instances-1:0] bb_rst;
   logic [Instances-1:0] key;
+  logic [Instances-1:0] key_q;
   logic [Instances-1:0] ready;
 
   initial rst_n = 1'b0;
 
   rx_seq running (.clk(clk), .rst_n, .enable, .test_mode, .pd(pd[0]), .bb_rst(bb_rst[0]), .key(key[0]),
-                  .ready(ready[0]));
+                  .key_q(key_q[0]), .ready(ready[0]));
   rx_seq stopped (.clk(clk_low), .rst_n, .enable, .test_mode, .pd(pd[1]), .bb_rst(bb_rst[1]),
-                  .key(key[1]), .ready(ready[1]));
+                  .key(key[1]), .key_q(key_q[1]), .ready(ready[1]));
   rx_seq unknown (.clk(clk_unknown), .rst_n, .enable, .test_mode, .pd(pd[2]), .bb_rst(bb_rst[2]),
-                  .key(key[2]), .ready(ready[2]));
+                  .key(key[2]), .key_q(key_q[2]), .ready(ready[2]));
 
   // SAMPLING
   int samples = 0;
@@ -50,17 +51,17 @@ module tb_rx_seq_reset;
   // Icarus 13 finds an unknown in any concatenation of bits selected by a variable index,
   // so the outputs are copied to one vector first.
   task automatic sample();
-    logic [3:0] outputs;
+    logic [4:0] outputs;
 
     for (int index = 0; index < Instances; index++) begin
       samples++;
-      outputs = {pd[index], bb_rst[index], key[index], ready[index]};
+      outputs = {pd[index], bb_rst[index], key[index], key_q[index], ready[index]};
       if ($isunknown(outputs)) begin
         reset_unknowns++;
         if (shown < 10) begin
           shown++;
-          $display("%0.2f ns, instance %0d: pd %b, bb_rst %b, key %b, ready %b", $realtime, index, pd[index],
-                   bb_rst[index], key[index], ready[index]);
+          $display("%0.2f ns, instance %0d: pd %b, bb_rst %b, key %b, key_q %b, ready %b", $realtime, index,
+                   pd[index], bb_rst[index], key[index], key_q[index], ready[index]);
         end
       end
     end

@@ -19,15 +19,15 @@ Cseq_test test_mode 0 20f
 Aseq_in [clk rst_n enable test_mode] [seq_clk seq_rst_n seq_enable seq_test] seq_adc
 .model seq_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.2n fall_delay=0.2n)
 * pd and bb_rst leave the wrapper inverted, so the ~ restores them.
-Aseq [seq_clk seq_rst_n seq_enable seq_test] [~seq_pd ~seq_bb_rst seq_key seq_key_q seq_ready] seq_logic
+Aseq [seq_clk seq_rst_n seq_enable seq_test] [~seq_pd ~seq_bb_rst seq_key_i seq_key_q seq_ready] seq_logic
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/rx_seq.vvp"] delay=0.4n
-Aseq_out [seq_pd seq_bb_rst seq_key seq_key_q seq_ready] [pd_drive bb_rst_drive key_drive key_q_drive ready_drive] seq_dac
+Aseq_out [seq_pd seq_bb_rst seq_key_i seq_key_q seq_ready] [pd_drive bb_rst_drive key_i_drive key_q_drive ready_drive] seq_dac
 .model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.3n t_fall=0.3n)
 
 * LOGIC CELL OUTPUTS
 Rseq_pd pd_drive pd 1k
 Rseq_bb_rst bb_rst_drive bb_rst 1k
-Rseq_key key_drive key 1k
+Rseq_key_i key_i_drive key_i 1k
 Rseq_key_q key_q_drive key_q 1k
 Rseq_ready ready_drive ready 1k
 Cseq_ready ready 0 10f   $ reader logic input

@@ -73,7 +73,7 @@ def main(argv):
     parser.add_argument("--rtl", type=Path, default=LOGIC / "rx_seq.sv", help="sequencer source to test")
     arguments = parser.parse_args(argv[1:])
 
-    folder = Path(os.environ.get("SIGNOFF_DIR") or FALLBACK_FOLDER)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or FALLBACK_FOLDER).resolve()
     figures = {}
     try:
         if not arguments.rtl.is_file():

@@ -8,13 +8,15 @@ module rx_seq (
   input  logic test_mode,
   output logic pd,
   output logic bb_rst,
-  output logic key,
+  output logic key_i,
   output logic key_q,
   output logic ready
 );
 
-  localparam logic [5:0] ResetCycles = 6'd24;   // 1.5 us at 16 MHz
-  localparam logic [5:0] SettleCycles = 6'd40;  // ready 16 cycles after bb_rst
+  localparam logic [5:0] ResetCycles = 6'd24;      // 1.5 us at 16 MHz
+  localparam logic [5:0] SettleCycles = 6'd40;     // ready 16 cycles after bb_rst
+  localparam logic [5:0] FirstPathCycles = 6'd56;  // Q through the settle and 16 cycles past ready
+  localparam logic [5:0] PathCycles = 6'd16;       // two key periods on each path
 
   // SYNCHRONISERS
   logic [1:0] enable_sync;
@@ -69,26 +71,47 @@ module rx_seq (
     end
   end
 
-  // INJECTION KEY
-  logic [1:0] key_count;  // wraps every 4 cycles, so key runs at 2 MHz
+  // INJECTION KEYS
+  logic [1:0] key_count;   // wraps every 4 cycles, so key runs at 2 MHz
+  logic [5:0] path_count;  // cycles left on the present path after this one
+  logic       key;
+  logic       path_i;
+  logic       key_next;
+  logic       path_i_next;
+
+  // key_i and key_q are loaded from the next key and path to keep both outputs on flops.
+  assign key_next = key_count == 2'd3 ? ~key : key;
+  assign path_i_next = path_count == '0 ? ~path_i : path_i;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       key <= 1'b0;
+      path_i <= 1'b0;
+      key_i <= 1'b0;
       key_q <= 1'b0;
       key_count <= '0;
+      path_count <= '0;
     end else if (!enabled || !testing) begin
       key <= 1'b0;
+      path_i <= 1'b0;
+      key_i <= 1'b0;
       key_q <= 1'b0;
       key_count <= '0;
+      path_count <= '0;
     end else if (start) begin
       key <= 1'b1;
-      key_q <= 1'b0;
+      path_i <= 1'b0;
+      key_i <= 1'b0;
+      key_q <= 1'b1;
       key_count <= '0;
+      path_count <= FirstPathCycles - 6'd1;
     end else begin
       key_count <= key_count + 2'd1;
-      if (key_count == 2'd3) key <= ~key;
-      if (key_count == 2'd1) key_q <= key;  // two cycles behind key
+      path_count <= path_count == '0 ? PathCycles - 6'd1 : path_count - 6'd1;
+      key <= key_next;
+      path_i <= path_i_next;
+      key_i <= key_next && path_i_next;
+      key_q <= key_next && !path_i_next;
     end
   end
 

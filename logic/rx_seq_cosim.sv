@@ -3,7 +3,7 @@
 
 module rx_seq_cosim (
   input  wire [3:0] inputs,   // clk, rst_n, enable, test_mode
-  output wire [4:0] outputs   // pd_n, bb_rst_n, key, key_q, ready
+  output wire [4:0] outputs   // pd_n, bb_rst_n, key_i, key_q, ready
 );
 
   wire pd;
@@ -17,7 +17,7 @@ module rx_seq_cosim (
     .test_mode (inputs[0]),
     .pd        (pd),
     .bb_rst    (bb_rst),
-    .key       (outputs[2]),
+    .key_i     (outputs[2]),
     .key_q     (outputs[1]),
     .ready     (outputs[0])
   );

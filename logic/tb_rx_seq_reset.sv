@@ -7,7 +7,7 @@ module tb_rx_seq_reset;
   localparam int StoppedCycles = 6;    // reset with two of the clocks not yet running
   localparam int UnknownCycles = 6;    // reset with every clock running and the inputs unknown
   localparam int KnownCycles = 4;      // reset with known inputs
-  localparam int RunCycles = 200;
+  localparam int RunCycles = 230;
   localparam int Instances = 3;
 
   // CLOCKS
@@ -30,18 +30,18 @@ module tb_rx_seq_reset;
   logic test_mode;
   logic [Instances-1:0] pd;
   logic [Instances-1:0] bb_rst;
-  logic [Instances-1:0] key;
+  logic [Instances-1:0] key_i;
   logic [Instances-1:0] key_q;
   logic [Instances-1:0] ready;
 
   initial rst_n = 1'b0;
 
-  rx_seq running (.clk(clk), .rst_n, .enable, .test_mode, .pd(pd[0]), .bb_rst(bb_rst[0]), .key(key[0]),
-                  .key_q(key_q[0]), .ready(ready[0]));
+  rx_seq running (.clk(clk), .rst_n, .enable, .test_mode, .pd(pd[0]), .bb_rst(bb_rst[0]),
+                  .key_i(key_i[0]), .key_q(key_q[0]), .ready(ready[0]));
   rx_seq stopped (.clk(clk_low), .rst_n, .enable, .test_mode, .pd(pd[1]), .bb_rst(bb_rst[1]),
-                  .key(key[1]), .key_q(key_q[1]), .ready(ready[1]));
+                  .key_i(key_i[1]), .key_q(key_q[1]), .ready(ready[1]));
   rx_seq unknown (.clk(clk_unknown), .rst_n, .enable, .test_mode, .pd(pd[2]), .bb_rst(bb_rst[2]),
-                  .key(key[2]), .key_q(key_q[2]), .ready(ready[2]));
+                  .key_i(key_i[2]), .key_q(key_q[2]), .ready(ready[2]));
 
   // SAMPLING
   int samples = 0;
@@ -55,13 +55,13 @@ module tb_rx_seq_reset;
 
     for (int index = 0; index < Instances; index++) begin
       samples++;
-      outputs = {pd[index], bb_rst[index], key[index], key_q[index], ready[index]};
+      outputs = {pd[index], bb_rst[index], key_i[index], key_q[index], ready[index]};
       if ($isunknown(outputs)) begin
         reset_unknowns++;
         if (shown < 10) begin
           shown++;
-          $display("%0.2f ns, instance %0d: pd %b, bb_rst %b, key %b, key_q %b, ready %b", $realtime, index,
-                   pd[index], bb_rst[index], key[index], key_q[index], ready[index]);
+          $display("%0.2f ns, instance %0d: pd %b, bb_rst %b, key_i %b, key_q %b, ready %b", $realtime, index,
+                   pd[index], bb_rst[index], key_i[index], key_q[index], ready[index]);
         end
       end
     end
@@ -92,7 +92,7 @@ module tb_rx_seq_reset;
     enable = 1'b1;
     cycles(50);
     test_mode = 1'b1;
-    cycles(50);
+    cycles(80);
     test_mode = 1'b0;
     cycles(50);
     test_mode = 1'b1;
@@ -100,7 +100,7 @@ module tb_rx_seq_reset;
     enable = 1'b0;
     cycles(10);
     enable = 1'b1;
-    cycles(RunCycles - 175);
+    cycles(RunCycles - 205);
 
     if (samples != Instances * (1 + StoppedCycles + UnknownCycles + KnownCycles + RunCycles))
       $fatal(1, "took %0d samples", samples);

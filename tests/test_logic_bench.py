@@ -99,7 +99,7 @@ class BenchTest(IcarusFolder):
         figures = printed(result)
         self.assertGreater(int(figures["failures"]), 0)
         self.assertEqual(figures["reset_unknowns"], "0")
-        self.assertIn("key is", result.stderr)
+        self.assertRegex(result.stderr, r"key_[iq] is")
 
 
 if __name__ == "__main__":

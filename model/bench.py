@@ -89,31 +89,40 @@ def on_grid(name):
     return ordered
 
 
-def lo_parameters():
-    """Gate harmonics and the injection's Norton current over the last whole LO periods."""
-    rows = read_rows("lo_gates.dat", 9)
+# the LO runs: receive mode for the gates, then each injection path keyed on alone
+LO_RUNS = {"lo": (0, 0), "lo_i": (1, 0), "lo_q": (0, 1)}
+
+
+def lo_harmonics(name):
+    """Mean and harmonics 1..GATE_HARMONICS of every column of an LO run over its last whole
+    LO periods: the four gates, the currents into rf_p and rf_n, and the two RF pins."""
+    rows = read_rows(name, 9)
     time = rows[:, 0]
     period = 1 / F_LO
     stop = time[-1]
     start = stop - LO_PERIODS * period
     if start < 0.5 * stop:
-        raise BenchError("lo_gates.dat: the LO run is too short to settle")
+        raise BenchError(f"{name}: the LO run is too short to settle")
     points = 256 * LO_PERIODS
     sample = start + (np.arange(points) + 0.5) * (stop - start) / points
     phasor = np.exp(-1j * 2 * math.pi * F_LO * sample)
-
-    def harmonics(column):
+    columns = []
+    for column in range(1, 9):
         values = np.interp(sample, time, rows[:, column])
-        return float(values.mean()), [2 * np.mean(values * phasor**order)
-                                      for order in range(1, GATE_HARMONICS + 1)]
+        columns.append((float(values.mean()), [2 * np.mean(values * phasor**order)
+                                               for order in range(1, GATE_HARMONICS + 1)]))
+    return columns
 
-    gates = {}
-    for column, name in enumerate(model.GATE_NAMES, start=1):
-        dc, series = harmonics(column)
-        gates[name] = {"dc": dc, "harmonics": [model.pair(value) for value in series]}
-    _, current_p = harmonics(5)
-    _, current_n = harmonics(6)
-    injection = (current_p[0] - current_n[0]) / 2
+
+def lo_parameters():
+    """Gate harmonics in receive mode, and the Norton current of each injection path."""
+    columns = lo_harmonics("lo.dat")
+    gates = {name: {"dc": dc, "harmonics": [model.pair(value) for value in series]}
+             for name, (dc, series) in zip(model.GATE_NAMES, columns)}
+    injection = {}
+    for path in ("i", "q"):
+        columns = lo_harmonics(f"lo_{path}.dat")
+        injection[path] = (columns[4][1][0] - columns[5][1][0]) / 2
     return gates, injection
 
 
@@ -127,7 +136,8 @@ def block_jobs():
     settings = grid_settings()
     return {
         "frontend": ("benches/model_frontend.sp", dict(stimulus(0), **settings)),
-        "lo": ("benches/model_lo.sp", dict(stimulus(1.0), **lo_settings())),
+        **{name: ("benches/model_lo.sp", dict(stimulus(1.0), key_i=key_i, key_q=key_q, **lo_settings()))
+           for name, (key_i, key_q) in LO_RUNS.items()},
         "switch": ("benches/model_switch.sp", stimulus(0)),
         "baseband": ("benches/model_baseband.sp", dict(stimulus(0), **settings)),
     }
@@ -159,7 +169,7 @@ def parameters(texts):
                      "noise_v_rthz": chain.measured(texts["baseband"], "bb_noise_nv") * 1e-9},
         "switch": switch_table(),
         "gates": gates,
-        "injection": {"i_half": model.pair(injection)},
+        "injection": {f"i_half_{path}": model.pair(current) for path, current in injection.items()},
         "vcm_rf": chain.measured(texts["lo"], "vcm_rf_v"),
         "vb_lo": chain.measured(texts["lo"], "vb_lo_v"),
     }
@@ -178,7 +188,8 @@ def figures(params, transistor):
     nf_q, parts_q = model.noise_figure(network, "q", kelvin)
 
     phases = np.random.default_rng(PHASE_SEED).uniform(0, 2 * math.pi, PHASE_SAMPLES)
-    errors = model.loopback_errors(network, chain.INJECTION_VINJ, phases)
+    errors = model.loopback_errors(network, chain.INJECTION_VINJ_Q, phases)
+    error_i, error_q = model.channel_errors(network, chain.INJECTION_VINJ_I, chain.INJECTION_VINJ_Q)
     return {
         "gain_i_db": gain_i,
         "gain_q_db": gain_q,
@@ -195,6 +206,8 @@ def figures(params, transistor):
         "loopback_min_db": float(errors.min()),
         "loopback_max_db": float(errors.max()),
         "loopback_error_db": float(np.abs(errors).max()),
+        "loopback_i_db": error_i,
+        "loopback_q_db": error_q,
     }
 
 

@@ -169,6 +169,12 @@ class Carrier:
 
         return output("ip", "in"), output("qp", "qn")
 
+    def gate_over_channel(self, voltages):
+        """Highest gate voltage of any switch over the lower of its two terminals."""
+        waves = self.waveforms(voltages)
+        return max(float(np.max(self.gates[gate] - np.minimum(waves[a], waves[b])))
+                   for gate, a, b in SWITCHES)
+
     def mix_dc(self, voltages):
         """Differential DC that the carrier leaves on the I and Q mix nodes."""
         centre = self.harmonics

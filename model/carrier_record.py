@@ -17,6 +17,7 @@ import chain  # noqa: E402
 import demod_model as model  # noqa: E402
 
 LEVELS_DBM = (-20, -15, -10, -5, 0, 5)
+PHASES = 8
 TABLE = {"vg_stop": 2.2, "vg_step": 0.05, "v_start": -0.6, "v_stop": 2.0, "v_step": 0.02}
 
 
@@ -71,37 +72,80 @@ def table():
     return carrier.Table(TABLE["vg_step"] * np.arange(gates), v, current)
 
 
+def drops(reference, outputs):
+    """Drop of I and of Q in dB against the run without carrier."""
+    return [20 * math.log10(abs(before) / abs(after)) for before, after in zip(reference, outputs)]
+
+
+def phase_sweep(network, reference, emf, start):
+    """The tone's drop in each channel and the highest gate over channel at PHASES carrier phases
+    over half a turn, from the phase that aligns the carrier with I (where the carrier's DC falls
+    on the I mix nodes alone). A carrier half a turn on gives the same drops. Offsets are in
+    radians; PHASES // 2 is the alignment with Q."""
+    dc_i, dc_q = network.mix_dc(start)
+    theta = math.atan2(-dc_q, dc_i)
+    rows = []
+    for step in range(PHASES):
+        offset = step * math.pi / PHASES
+        state = network.periodic_state(emf, theta + offset, start)
+        rows.append((offset, *drops(reference, network.tone(state)), network.gate_over_channel(state)))
+    return theta, rows
+
+
+def level_figures(name, rows):
+    """Figures of one carrier level: the drop at the two alignments of the blocker bench, the
+    worst drop over the phases and its offset from the I alignment, and the gate over channel."""
+    aligned = (rows[0], rows[PHASES // 2])
+    worst = max(rows, key=lambda row: max(row[1], row[2]))
+    return {
+        f"drop_{name}_db": max(max(row[1], row[2]) for row in aligned),
+        f"drop_{name}_i_db": max(row[1] for row in aligned),
+        f"drop_{name}_q_db": max(row[2] for row in aligned),
+        f"drop_{name}_worst_db": max(worst[1], worst[2]),
+        f"worst_phase_{name}_deg": math.degrees(worst[0]),
+        f"gate_over_channel_{name}_v": max(row[3] for row in rows),
+    }
+
+
 def record(network):
-    """Drop of each channel at each level, the worse of the carrier aligned to I and to Q, as in
-    the blocker bench."""
+    """Figures at each carrier level, each level's periodic state started from the last one's."""
     reference = network.tone(network.periodic_state(0.0, 0.0))
     figures = {}
     state = None
     for dbm in LEVELS_DBM:
-        emf = emf_of(dbm)
-        state = network.periodic_state(emf, 0.0, state)
-        dc_i, dc_q = network.mix_dc(state)
-        theta = math.atan2(-dc_q, dc_i)
-        drops = []
-        for phase in (theta, theta + math.pi / 2):
-            outputs = network.tone(network.periodic_state(emf, phase, state))
-            drops.append([20 * math.log10(abs(before) / abs(after))
-                          for before, after in zip(reference, outputs)])
-        name = level_key(dbm)
-        figures[f"drop_{name}_db"] = max(max(pair) for pair in drops)
-        figures[f"drop_{name}_i_db"] = max(pair[0] for pair in drops)
-        figures[f"drop_{name}_q_db"] = max(pair[1] for pair in drops)
+        state = network.periodic_state(emf_of(dbm), 0.0, state)
+        _, rows = phase_sweep(network, reference, emf_of(dbm), state)
+        figures.update(level_figures(level_key(dbm), rows))
     gain_i, gain_q = (20 * math.log10(abs(value) / 0.5) for value in reference)
     figures["gain_i_db"], figures["gain_q_db"] = gain_i, gain_q
+    figures["gate_peak_v"] = max(float(np.max(wave)) for wave in network.gates.values())
     return figures
+
+
+def jobs():
+    """The block runs that the carrier model needs, by run name."""
+    return dict(bench.block_jobs(), table=("benches/model_table.sp", TABLE))
+
+
+def network_of(texts):
+    """The carrier model of the chain from the block runs in the run folder."""
+    data = bench.parameters(texts)
+    return carrier.Carrier(model.parse_params(data), ports(), table(), data["vcm_rf"])
+
+
+def worst_offset(network, dbm=-5):
+    """Offset in degrees from the I alignment of the carrier phase with the worst drop."""
+    reference = network.tone(network.periodic_state(0.0, 0.0))
+    state = None
+    for level in LEVELS_DBM[:LEVELS_DBM.index(dbm) + 1]:
+        state = network.periodic_state(emf_of(level), 0.0, state)
+    _, rows = phase_sweep(network, reference, emf_of(dbm), state)
+    return level_figures(level_key(dbm), rows)[f"worst_phase_{level_key(dbm)}_deg"]
 
 
 def main():
     try:
-        texts = bench.run_all(dict(bench.block_jobs(), table=("benches/model_table.sp", TABLE)))
-        data = bench.parameters(texts)
-        params = model.parse_params(data)
-        network = carrier.Carrier(params, ports(), table(), data["vcm_rf"])
+        network = network_of(bench.run_all(jobs()))
         figures = record(network)
     except (bench.BenchError, chain.BenchError, model.ModelError) as error:
         print(f"carrier record: {error}", file=sys.stderr)

@@ -32,7 +32,7 @@ class Params:
     switch_vg: np.ndarray
     switch_g: np.ndarray      # conductance of one switch, terminals at vcm_rf
     gates: dict               # name -> (dc, complex harmonics 1..n), v = dc + Re sum c_n e^(j n w t)
-    injection: complex        # half-circuit Norton current of the keyed-on injection at f_LO
+    injection: dict           # half-circuit Norton current at f_LO of each keyed-on path, "i" and "q"
 
 
 def grid(f_lo, f_if, harmonics):
@@ -103,7 +103,8 @@ def parse_params(data):
             switch_vg=switch_vg,
             switch_g=np.clip(switch_g, 0, None),
             gates=gates,
-            injection=_complex(data["injection"]["i_half"], "injection.i_half"),
+            injection={path: _complex(data["injection"][f"i_half_{path}"], f"injection.i_half_{path}")
+                       for path in ("i", "q")},
         )
     except KeyError as error:
         raise ModelError(f"missing parameter {error}") from None
@@ -243,12 +244,12 @@ class Chain:
         voltages = self.solve({k: amplitude * self.norton_per_emf[self.centre + k]})
         return self.output(voltages, "i"), self.output(voltages, "q")
 
-    def injected(self, phase):
-        """IF outputs (I, Q) with the injection keyed at f_IF and its carrier turned by phase.
+    def injected(self, phase, path="q"):
+        """IF outputs (I, Q) with one injection path keyed at f_IF and its carrier turned by phase.
 
         The 0/1 key's fundamental, (2/pi) cos(w_IF t), splits the injected carrier into two
-        sidebands of 1/pi each."""
-        current = self.params.injection * np.exp(1j * phase) / math.pi
+        sidebands of 1/pi each. The q path is the one that lands on the Q channel."""
+        current = self.params.injection[path] * np.exp(1j * phase) / math.pi
         voltages = self.solve({1: current, -1: np.conj(current)})
         return self.output(voltages, "i"), self.output(voltages, "q")
 
@@ -326,8 +327,8 @@ def external_gain(gain_i_db, gain_q_db):
 
 
 def loopback_errors(chain, nominal_injection, phases):
-    """Loopback gain (RSS of I and Q over the nominal equivalent source voltage) less the
-    external-tone gain, in dB, for each carrier phase of the injection."""
+    """Loopback gain (RSS of I and Q with the q path keyed, over its nominal equivalent source
+    voltage) less the external-tone gain, in dB, for each carrier phase of the injection."""
     gain_i, gain_q, _ = conversion_gain(chain)
     reference = external_gain(gain_i, gain_q)
     errors = []
@@ -335,3 +336,12 @@ def loopback_errors(chain, nominal_injection, phases):
         out_i, out_q = chain.injected(phase)
         errors.append(db(math.hypot(abs(out_i), abs(out_q)) / nominal_injection) - reference)
     return np.array(errors)
+
+
+def channel_errors(chain, nominal_i, nominal_q):
+    """Each channel's loopback gain, taken with the path that lands on it and over that path's
+    nominal equivalent source voltage, less the channel's own external-tone gain, in dB."""
+    gain_i, gain_q, _ = conversion_gain(chain)
+    out_i = chain.injected(0.0, "i")[0]
+    out_q = chain.injected(0.0, "q")[1]
+    return db(out_i / nominal_i) - gain_i, db(out_q / nominal_q) - gain_q

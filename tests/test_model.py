@@ -51,7 +51,7 @@ def ideal_data(r_on=10.0, load_ohms=None, hold=1e-9, swap_q=False, temp_c=27.0,
                      "noise_v_rthz": baseband_noise},
         "switch": {"vg": vg.tolist(), "g": g.tolist()},
         "gates": {"li_p": gate(0), "li_n": gate(180), "lq_p": gate(q_phase), "lq_n": gate(q_phase + 180)},
-        "injection": {"i_half": [1e-4, 0.0]},
+        "injection": {"i_half_q": [0.0, -1e-4], "i_half_i": [1e-4, 0.0]},
     }
 
 
@@ -138,6 +138,22 @@ class Loopback(unittest.TestCase):
         data["gates"]["lq_p"], data["gates"]["lq_n"] = data["gates"]["li_p"], data["gates"]["li_n"]
         errors = model.loopback_errors(chain_of(data), 1e-3, np.linspace(0, 2 * math.pi, 37))
         self.assertGreater(np.ptp(errors), 10)
+
+    def test_channel_errors_follow_each_path(self):
+        # the paths 90 degrees apart land on the two axes; halving the I path moves only the I
+        # channel's error, by 6 dB, and swapping the paths swaps which channel reads it
+        chain = chain_of(ideal_data())
+        error_i, error_q = model.channel_errors(chain, 1e-3, 1e-3)
+        data = ideal_data()
+        data["injection"]["i_half_i"] = [0.5e-4, 0.0]
+        half_i, same_q = model.channel_errors(chain_of(data), 1e-3, 1e-3)
+        self.assertAlmostEqual(half_i - error_i, -6.02, delta=0.01)
+        self.assertAlmostEqual(same_q, error_q, delta=0.01)
+        data = ideal_data()
+        data["injection"]["i_half_q"] = [1e-4, 0.0]
+        data["injection"]["i_half_i"] = [0.0, -1e-4]
+        swapped_i, swapped_q = model.channel_errors(chain_of(data), 1e-3, 1e-3)
+        self.assertLess(swapped_i, error_i - 20)
 
     def test_tag_rss_equals_single_sideband(self):
         chain = chain_of(ideal_data())

@@ -38,14 +38,21 @@ class Files(unittest.TestCase):
         return rows
 
     def test_gate_harmonics_known_answer(self):
-        # 1 V + 0.5 V at +30 degrees on one gate, 0.25 V at -120 degrees on another, and an
-        # injection of 100 uA into rf_p and out of rf_n
+        # 1 V + 0.5 V at +30 degrees on one gate, 0.25 V at -120 degrees on another, and with
+        # each path keyed a current into rf_p and out of rf_n: 100 uA for the I path, 60 uA at
+        # 90 degrees for the Q path; the receive-mode run carries no injection
         time = np.arange(0, bench.LO_STOP, 5e-12)
         wt = 2 * math.pi * bench.F_LO * time
-        columns = [time, 1 + 0.5 * np.cos(wt + math.radians(30)), 1 + 0.25 * np.cos(wt - math.radians(120)),
-                   np.ones_like(time), np.ones_like(time), 1e-4 * np.cos(wt), -1e-4 * np.cos(wt),
-                   np.zeros_like(time), np.zeros_like(time)]
-        self.write("lo_gates.dat", np.column_stack(columns))
+
+        def run(current):
+            return np.column_stack([time, 1 + 0.5 * np.cos(wt + math.radians(30)),
+                                    1 + 0.25 * np.cos(wt - math.radians(120)), np.ones_like(time),
+                                    np.ones_like(time), current, -current, np.zeros_like(time),
+                                    np.zeros_like(time)])
+
+        self.write("lo.dat", run(np.zeros_like(time)))
+        self.write("lo_i.dat", run(1e-4 * np.cos(wt)))
+        self.write("lo_q.dat", run(6e-5 * np.cos(wt + math.pi / 2)))
         gates, injection = bench.lo_parameters()
         first = complex(*gates["li_p"]["harmonics"][0])
         self.assertAlmostEqual(gates["li_p"]["dc"], 1.0, places=4)
@@ -55,12 +62,22 @@ class Files(unittest.TestCase):
         self.assertAlmostEqual(abs(second), 0.25, places=3)
         self.assertAlmostEqual(math.degrees(np.angle(second)), -120, delta=0.2)
         self.assertAlmostEqual(abs(complex(*gates["li_p"]["harmonics"][1])), 0, places=4)
-        self.assertAlmostEqual(injection.real, 1e-4, delta=1e-7)
-        self.assertAlmostEqual(injection.imag, 0, delta=1e-7)
+        self.assertAlmostEqual(injection["i"].real, 1e-4, delta=1e-7)
+        self.assertAlmostEqual(injection["i"].imag, 0, delta=1e-7)
+        self.assertAlmostEqual(injection["q"].real, 0, delta=1e-7)
+        self.assertAlmostEqual(injection["q"].imag, 6e-5, delta=1e-7)
+
+    def test_missing_path_run_fails(self):
+        time = np.arange(0, bench.LO_STOP, 5e-12)
+        rows = np.column_stack([time] + [np.ones_like(time)] * 8)
+        self.write("lo.dat", rows)
+        self.write("lo_i.dat", rows)
+        with self.assertRaises(bench.BenchError):
+            bench.lo_parameters()
 
     def test_short_lo_run_fails(self):
         time = np.arange(0, 10 / bench.F_LO, 5e-12)
-        self.write("lo_gates.dat", np.column_stack([time] + [np.ones_like(time)] * 8))
+        self.write("lo.dat", np.column_stack([time] + [np.ones_like(time)] * 8))
         with self.assertRaises(bench.BenchError):
             bench.lo_parameters()
 

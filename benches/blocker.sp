@@ -5,13 +5,14 @@
 .include benches/sequencer.inc
 .include cells/demod.spice
 
-xdut rf_p rf_n lo_p lo_n bbi_p bbi_n bbq_p bbq_n iref pd bb_rst key vdd vss demod
+xdut rf_p rf_n lo_p lo_n bbi_p bbi_n bbq_p bbq_n iref pd bb_rst key_i key_q vdd vss demod
 
 .control
 set num_threads=1
 set xtrtol=7
 save v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n) v(bb_rst) v(xdut.vb_lo) v(xdut.vcm_rf)
 + v(xdut.si_p) v(xdut.si_n) v(xdut.sq_p) v(xdut.sq_n) v(xdut.mi_p) v(xdut.mi_n) v(xdut.mq_p) v(xdut.mq_n)
++ v(xdut.li_p) v(xdut.li_n) v(xdut.lq_p) v(xdut.lq_n) v(rf_p) v(rf_n)
 tran 60p $t_stop 0 60p
 
 * CARRIER DC ON THE MIX NODES
@@ -29,8 +30,20 @@ let vblo = v(xdut.vb_lo)
 let vcm = v(xdut.vcm_rf)
 let sumi = v(xdut.si_p) - v(xdut.si_n)
 let sumq = v(xdut.sq_p) - v(xdut.sq_n)
+
+* SWITCH GATES AND TERMINALS
+let lip = v(xdut.li_p)
+let lin = v(xdut.li_n)
+let lqp = v(xdut.lq_p)
+let lqn = v(xdut.lq_n)
+let rfp = v(rf_p)
+let rfn = v(rf_n)
+let mip = v(xdut.mi_p)
+let min = v(xdut.mi_n)
+let mqp = v(xdut.mq_p)
+let mqn = v(xdut.mq_n)
 set wr_singlescale
 set wr_vecnames
-wrdata $run_data bbi bbq rst vblo vcm sumi sumq
+wrdata $run_data bbi bbq rst vblo vcm sumi sumq lip lin lqp lqn rfp rfn mip min mqp mqn
 .endc
 .end

@@ -21,7 +21,9 @@ QUOTED_ROOT = re.compile(r'"\$ROOT/([^"]+)"')
 CARRIER_EMF = {"5": 0.3557, "0": 0.6325}
 TONE_EMF = 6.325e-3
 TONE_VAV = 3.162e-3
-INJECTION_VINJ = 6.37e-3
+# nominal equivalent source voltage of each injection path, constants of the datasheet
+INJECTION_VINJ_I = 1.07e-3
+INJECTION_VINJ_Q = 1.75e-3
 
 
 class BenchError(Exception):
@@ -118,31 +120,58 @@ def measure(subcommand):
 
 
 # BLOCKER
+def carrier_offset(texts):
+    """The carrier model's worst -5 dBm phase, in degrees from the alignment with I."""
+    import bench as model_bench
+    import carrier_record
+    import demod_model
+
+    try:
+        return carrier_record.worst_offset(carrier_record.network_of(texts))
+    except (model_bench.BenchError, demod_model.ModelError) as error:
+        raise BenchError(f"carrier model: {error}") from None
+
+
 def blocker():
+    import carrier_record
+
     deck = "benches/blocker.sp"
     base = {"v_rf": TONE_EMF, "f_rf": 917e6, "v_lo": 1.0, "f_lo": 915e6, "t_enable": 0.1e-6,
             "t_test": 100e-6, "t_stop": 3.7e-6}
 
     # The I pair takes A cos(ph - theta) of the carrier's DC, the Q pair, whose LO leads
-    # by 90 degrees, A sin(ph - theta); one short run at phase 0 gives theta.
-    text = run(deck, "blk_align", dict(base, v_rf=0, v_car=CARRIER_EMF["5"], ph_car=0,
-                                       t_stop=1.2e-6))
+    # by 90 degrees, A sin(ph - theta); one short run at phase 0 gives theta. The carrier
+    # model's block runs go beside it and give the worst phase as an offset from theta.
+    align = ("blk_align", dict(base, v_rf=0, v_car=CARRIER_EMF["5"], ph_car=0, t_stop=1.2e-6))
+    model_jobs = carrier_record.jobs()
+    with ThreadPoolExecutor(max_workers=len(model_jobs) + 1) as pool:
+        aligned = pool.submit(run, deck, *align)
+        models = {name: pool.submit(run, block, name, params, False)
+                  for name, (block, params) in model_jobs.items()}
+        text = aligned.result()
+        texts = {name: future.result() for name, future in models.items()}
     dc_i, dc_q = measured(text, "dc_i"), measured(text, "dc_q")
     if math.hypot(dc_i, dc_q) < 1e-3:
         raise BenchError(f"carrier left no DC on the mix nodes ({dc_i}, {dc_q})")
     theta = math.degrees(math.atan2(-dc_q, dc_i))
+    offset = carrier_offset(texts)
     print(f"carrier_phase_i_deg = {theta:.3f}")
+    print(f"worst_phase_offset_deg = {offset:.1f}")
 
-    # the reference and the four carrier runs are independent: one ngspice process each,
-    # five at a time
+    # the reference and the five carrier runs are independent: one ngspice process each
     jobs = [("blk_ref", dict(base, v_car=0, ph_car=0))]
     cases = [(channel, level, emf, phase) for level, emf in CARRIER_EMF.items()
              for channel, phase in (("i", theta), ("q", theta + 90))]
+    # the worst phase gets a run of its own unless it is one of the two alignments
+    if offset not in (0.0, 90.0):
+        cases.insert(2, ("w", "5", CARRIER_EMF["5"], theta + offset))
     jobs += [(f"blk_{channel}{level}", dict(base, v_car=emf, ph_car=phase))
              for channel, level, emf, phase in cases]
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         texts = list(pool.map(lambda job: run(deck, *job), jobs))
     for (channel, level, emf, phase), text in zip(cases, texts[1:]):
+        if channel == "w":
+            continue
         own = measured(text, f"dc_{channel}")
         other = measured(text, "dc_q" if channel == "i" else "dc_i")
         print(f"align_leak_{channel}{level} = {abs(other) / max(abs(own), 1e-12):.4f}")
@@ -150,7 +179,8 @@ def blocker():
     # The Rf Cf decay of the release step is under 20 kV/s; a bias drift of 1 mV/us
     # under the carrier's DC ramps the output by about 13 kV/s more.
     write_par("blocker.par", {"vav": TONE_VAV, "fif": 2e6, "flo": 915e6,
-                              "vdd": float(environment("SIGNOFF_VDD")), "slope_max": 3e4})
+                              "vdd": float(environment("SIGNOFF_VDD")), "slope_max": 3e4,
+                              "worst_offset_deg": offset})
     measure("blocker")
 
 
@@ -159,16 +189,18 @@ def loopback():
     deck = "benches/loopback.sp"
     base = {"v_car": 0, "ph_car": 0, "f_rf": 917e6, "v_lo": 1.0, "f_lo": 915e6,
             "t_enable": 0.1e-6, "t_stop": 3.7e-6}
-    # the external tone, and test_mode high before enable, so that the wake-up sequence
-    # keys the injection; the two runs are independent and run together
+    # The external tone, and test_mode high before enable, so that the wake-up sequence keys
+    # the paths in turn. The injection run ends after the first I window, which follows the
+    # Q window that opens at ready (cycles 40 to 71 after the settle start, which comes about
+    # 0.19 us after enable). The two runs are independent.
     jobs = [("lb_ext", dict(base, v_rf=TONE_EMF, t_test=100e-6)),
-            ("lb_inj", dict(base, v_rf=0, t_test=0.05e-6))]
+            ("lb_inj", dict(base, v_rf=0, t_test=0.05e-6, t_stop=4.85e-6))]
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         list(pool.map(lambda job: run(deck, *job), jobs))
 
-    # The nominal injection is a constant of the datasheet, never fitted per corner.
-    write_par("loopback.par", {"vav": TONE_VAV, "vinj": INJECTION_VINJ, "fif": 2e6,
-                               "vdd": float(environment("SIGNOFF_VDD"))})
+    # The nominal injections are constants of the datasheet, never fitted per corner.
+    write_par("loopback.par", {"vav": TONE_VAV, "vinj_i": INJECTION_VINJ_I, "vinj_q": INJECTION_VINJ_Q,
+                               "fif": 2e6, "vdd": float(environment("SIGNOFF_VDD"))})
     measure("loopback")
 
 
@@ -186,4 +218,7 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    # the model's modules import chain, and must see this module and its BenchError
+    sys.modules["chain"] = sys.modules["__main__"]
+    sys.path.insert(0, str(ROOT / "model"))
     sys.exit(main(sys.argv))

@@ -19,7 +19,7 @@ BIAS_FINAL_SPAN = 0.5e-6
 WAKE_TOLERANCE = 10e-3
 WAKE_FINAL_SPAN = 0.2e-6
 IDD_SPAN = 0.5e-6
-LOOPBACK_HARMONICS = 15
+LOOPBACK_HARMONICS = 31
 
 
 class MeasureError(Exception):
@@ -27,7 +27,7 @@ class MeasureError(Exception):
 
 
 # INPUT FILES
-def read_params(folder, file_name, names):
+def read_params(folder, file_name, names, non_negative=()):
     path = Path(folder) / file_name
     if not path.is_file():
         raise MeasureError(f"{path}: file missing")
@@ -52,7 +52,7 @@ def read_params(folder, file_name, names):
     if missing:
         raise MeasureError(f"{path}: no value for {', '.join(missing)}")
     for name in names:
-        if values[name] <= 0:
+        if values[name] < 0 or (values[name] == 0 and name not in non_negative):
             raise MeasureError(f"{path}: {name} = {values[name]} must be positive")
     return {name: values[name] for name in names}
 
@@ -195,12 +195,17 @@ class Tone:
     stop: float
 
 
-def fit_tone(time, signal, frequency, start, label, harmonics=1):
+def fit_tone(time, signal, frequency, start, label, harmonics=1, periods=None):
+    """DC, slope and the IF sine with its harmonics, over every whole IF period from start to
+    the end of the data, or over the first `periods` of them."""
     period = 1 / frequency
     end = time[-1]
     if start < time[0]:
         raise MeasureError(f"{label}: the window starts at {start * 1e6:.3f} us, before the data")
-    periods = math.floor((end - start) / period + 1e-9)
+    available = math.floor((end - start) / period + 1e-9)
+    if periods is not None and available >= periods:
+        available = periods
+    periods = available
     if periods < MIN_PERIODS:
         raise MeasureError(
             f"{label}: {periods} whole IF periods from {start * 1e6:.3f} us to the end of data "
@@ -228,9 +233,10 @@ def fit_tone(time, signal, frequency, start, label, harmonics=1):
     return Tone(math.hypot(cosine, sine), math.atan2(-sine, cosine), offset, slope / span, start, stop)
 
 
-def fit_channels(table, frequency, start, note="", harmonics=1):
+def fit_channels(table, frequency, start, note="", harmonics=1, periods=None):
     return tuple(
-        fit_tone(table.time, table[column], frequency, start, f"{table.name} {column}{note}", harmonics)
+        fit_tone(table.time, table[column], frequency, start, f"{table.name} {column}{note}", harmonics,
+                 periods)
         for column in ("bbi", "bbq")
     )
 
@@ -256,8 +262,15 @@ def measure_tone(folder):
 
 
 # BLOCKER
-BLOCKER_COLUMNS = ("bbi", "bbq", "rst", "vblo", "vcm", "sumi", "sumq")
-CARRIER_RUNS = ("i5", "q5", "i0", "q0")
+GATE_COLUMNS = ("lip", "lin", "lqp", "lqn", "rfp", "rfn", "mip", "min", "mqp", "mqn")
+BLOCKER_COLUMNS = ("bbi", "bbq", "rst", "vblo", "vcm", "sumi", "sumq") + GATE_COLUMNS
+# the -5 dBm carrier aligned with I, with Q and at the model's worst phase, then 0 dBm
+CARRIER_RUNS = ("i5", "q5", "w5", "i0", "q0")
+# gate and the two terminals of each switch, as in mixer_quad
+SWITCHES = tuple((gate + "p", "rfp", mix + "p") for gate, mix in (("li", "mi"), ("lq", "mq"))) + \
+    tuple((gate + "p", "rfn", mix + "n") for gate, mix in (("li", "mi"), ("lq", "mq"))) + \
+    tuple((gate + "n", "rfp", mix + "n") for gate, mix in (("li", "mi"), ("lq", "mq"))) + \
+    tuple((gate + "n", "rfn", mix + "p") for gate, mix in (("li", "mi"), ("lq", "mq")))
 
 
 @dataclass
@@ -267,6 +280,16 @@ class BlockerRun:
     start: float
     settle: float
     ripple: float
+    gate_over_channel: float
+
+
+def gate_over_channel(table, start, stop):
+    """Highest gate voltage of any switch over the lower of its two terminals in the window."""
+    inside = (table.time >= start) & (table.time <= stop)
+    if not inside.any():
+        raise MeasureError(f"{table.name}: no samples between {start * 1e6:.3f} and {stop * 1e6:.3f} us")
+    return max(float(np.max(table[gate][inside] - np.minimum(table[a][inside], table[b][inside])))
+               for gate, a, b in SWITCHES)
 
 
 def settle_time(table, column, frequency):
@@ -314,62 +337,131 @@ def blocker_run(table, params, carrier):
         start,
         settle,
         ripple,
+        gate_over_channel(table, tone_i.start, tone_i.stop),
     )
 
 
 def blocker_runs(folder, params):
+    """The reference and the carrier runs. The worst phase has its own run unless it is one of
+    the two alignments, whose run then stands for it."""
+    offset = params["worst_offset_deg"]
+    aligned = {0.0: "i5", 90.0: "q5"}.get(offset)
+    if offset >= 180:
+        raise MeasureError(f"worst_offset_deg = {offset} lies outside half a turn")
     reference = blocker_run(read_table(folder, "blk_ref.dat", BLOCKER_COLUMNS), params, carrier=False)
     runs = {
         name: blocker_run(read_table(folder, f"blk_{name}.dat", BLOCKER_COLUMNS), params, carrier=True)
-        for name in CARRIER_RUNS
+        for name in CARRIER_RUNS if not (name == "w5" and aligned)
     }
+    if aligned:
+        runs["w5"] = runs[aligned]
     return reference, runs
 
 
 def measure_blocker(folder):
-    params = read_params(folder, "blocker.par", ("vav", "fif", "flo", "vdd", "slope_max"))
+    params = read_params(folder, "blocker.par", ("vav", "fif", "flo", "vdd", "slope_max", "worst_offset_deg"),
+                         non_negative=("worst_offset_deg",))
     reference, runs = blocker_runs(folder, params)
 
     drops = {
         name: max(reference.gain_i - run.gain_i, reference.gain_q - run.gain_q) for name, run in runs.items()
     }
+    minus_5 = ("i5", "q5", "w5")
     return {
-        "drop_db": max(drops["i5"], drops["q5"]),
+        "drop_db": max(drops[name] for name in minus_5),
         "drop_0dbm_db": max(drops["i0"], drops["q0"]),
         "drop_i5_db": drops["i5"],
         "drop_q5_db": drops["q5"],
+        "drop_w5_db": drops["w5"],
         "drop_i0_db": drops["i0"],
         "drop_q0_db": drops["q0"],
+        "gate_over_channel_v": max(runs[name].gate_over_channel for name in minus_5),
         "gain_ref_i_db": reference.gain_i,
         "gain_ref_q_db": reference.gain_q,
-        "ripple_mv": 1e3 * max(runs["i5"].ripple, runs["q5"].ripple),
+        "ripple_mv": 1e3 * max(runs[name].ripple for name in minus_5),
         "ripple_0dbm_mv": 1e3 * max(runs["i0"].ripple, runs["q0"].ripple),
         "settle_us": 1e6 * max(run.settle for run in runs.values()),
         "slope_max": params["slope_max"],
+        "worst_offset_deg": params["worst_offset_deg"],
     }
 
 
 # LOOPBACK
+# rx_seq keys one injection path at a time: the Q path until 16 cycles after ready, then the
+# I path for 16 cycles, and so on; each window is two IF periods
+WINDOW_PERIODS = 2
+SOLVE_CONDITION = 100
+
+
+def path_windows(table, params, after):
+    """Starts of the Q-path window and the I-path window: the first rise of key_i after a time
+    opens the I window, and the two IF periods before it are the Q window. Each key must run in
+    its own window and stay low in the other."""
+    period = 1 / params["fif"]
+    level = params["vdd"] / 2
+    rises = crossing_times(table.time, table["keyi"], level, rising=True)
+    rises = rises[rises >= after + WINDOW_PERIODS * period]
+    if rises.size == 0 or rises[0] + WINDOW_PERIODS * period > table.time[-1]:
+        raise MeasureError(f"{table.name}: no whole keyi window after {after * 1e6:.3f} us")
+    starts = {"keyq": rises[0] - WINDOW_PERIODS * period, "keyi": rises[0]}
+    for column, start in starts.items():
+        other = "keyi" if column == "keyq" else "keyq"
+        inside = (table.time > start) & (table.time < start + WINDOW_PERIODS * period)
+        if not np.any(table[column][inside] > level):
+            raise MeasureError(f"{table.name}: {column} is not keyed in its window at {start * 1e6:.3f} us")
+        if np.any(table[other][inside] > level):
+            raise MeasureError(f"{table.name}: {other} is keyed inside the {column} window at {start * 1e6:.3f} us")
+    return starts
+
+
+def channel_gains(q_path, i_path, vinj_q, vinj_i):
+    """Each channel's loopback gain from its amplitudes in both windows, whatever the paths'
+    landing angles. With path P at angle a_P from the I axis, the I and Q amplitudes are
+    G_I V_P cos a_P and G_Q V_P sin a_P, so (x_P / V_P)^2 u + (y_P / V_P)^2 v = 1 for both paths,
+    with u = 1/G_I^2 and v = 1/G_Q^2. Where the two paths do not tell the channels apart (a dead
+    channel, or both paths on one axis), each gain is taken as the RSS of its two amplitudes over
+    the nominals, which is exact for paths on their own axes."""
+    rows = np.array([[(x / v) ** 2, (y / v) ** 2] for (x, y), v in ((q_path, vinj_q), (i_path, vinj_i))])
+    direct = np.sqrt(np.sum(rows, axis=0))
+    if np.linalg.cond(rows) < SOLVE_CONDITION:
+        solved = np.linalg.solve(rows, np.ones(2))
+        if np.all(solved > 0):
+            return tuple(1 / np.sqrt(solved)), True
+    return tuple(direct), False
+
+
 def measure_loopback(folder):
-    params = read_params(folder, "loopback.par", ("vav", "vinj", "fif", "vdd"))
-    amplitudes = {}
-    for name in ("lb_ext.dat", "lb_inj.dat"):
-        table = read_table(folder, name, ("bbi", "bbq", "rst"))
-        start = release_time(table, params["vdd"]) + RELEASE_DELAY
+    params = read_params(folder, "loopback.par", ("vav", "vinj_i", "vinj_q", "fif", "vdd"))
+    external = read_table(folder, "lb_ext.dat", ("bbi", "bbq", "rst"))
+    start = release_time(external, params["vdd"]) + RELEASE_DELAY
+    external_i, external_q = fit_channels(external, params["fif"], start)
 
-        # The keyed square wave's harmonics leak into the slope term, so they are fitted too
-        tone_i, tone_q = fit_channels(table, params["fif"], start, harmonics=LOOPBACK_HARMONICS)
-        amplitudes[name] = (tone_i.amplitude, tone_q.amplitude)
+    injected = read_table(folder, "lb_inj.dat", ("bbi", "bbq", "rst", "keyi", "keyq"))
+    after = release_time(injected, params["vdd"]) + RELEASE_DELAY
+    windows = {}
+    for path, begin in path_windows(injected, params, after).items():
+        # the keyed square wave's harmonics leak into the slope term, so they are fitted too
+        tones = fit_channels(injected, params["fif"], begin, f" ({path} window)", LOOPBACK_HARMONICS,
+                             WINDOW_PERIODS)
+        windows[path] = tuple(tone.amplitude for tone in tones)
 
-    external_i, external_q = amplitudes["lb_ext.dat"]
-    injected_i, injected_q = amplitudes["lb_inj.dat"]
-    gain_external = db(math.sqrt((external_i**2 + external_q**2) / 2) / params["vav"], "lb_ext.dat")
-    gain_loopback = db(math.hypot(injected_i, injected_q) / params["vinj"], "lb_inj.dat")
+    gain_i = db(external_i.amplitude / params["vav"], "lb_ext.dat bbi")
+    gain_q = db(external_q.amplitude / params["vav"], "lb_ext.dat bbq")
+    gain_external = 10 * math.log10((10 ** (gain_i / 10) + 10 ** (gain_q / 10)) / 2)
+    gain_loopback = db(math.hypot(*windows["keyq"]) / params["vinj_q"], "lb_inj.dat (keyq window)")
+    (loop_i, loop_q), solved = channel_gains(windows["keyq"], windows["keyi"], params["vinj_q"], params["vinj_i"])
+    error_i = db(loop_i, "lb_inj.dat bbi") - gain_i
+    error_q = db(loop_q, "lb_inj.dat bbq") - gain_q
     return {
         "gain_ext_db": gain_external,
         "gain_lb_db": gain_loopback,
         "error_db": gain_loopback - gain_external,
-        "inj_angle_deg": math.degrees(math.atan2(injected_q, injected_i)),
+        "error_i_db": error_i,
+        "error_q_db": error_q,
+        "channel_error_db": error_i if abs(error_i) >= abs(error_q) else error_q,
+        "channels_solved": float(solved),
+        "q_path_angle_deg": math.degrees(math.atan2(windows["keyq"][1], windows["keyq"][0])),
+        "i_path_angle_deg": math.degrees(math.atan2(windows["keyi"][1], windows["keyi"][0])),
     }
 
 

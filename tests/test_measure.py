@@ -174,12 +174,17 @@ BLOCKER_GAIN = 0.05
 
 
 class BlockerTest(Folder):
-    def write_blocker(self, drops, ripples=None, drift=None, slope=0.0):
-        # drops: dB per run for (I, Q); drift: (run, column, start of full gain)
+    offset = 45.0
+
+    def write_blocker(self, drops, ripples=None, drift=None, slope=0.0, swings=None, low=None):
+        # drops: dB per run for (I, Q); drift: (run, column, start of full gain); swings: peak of
+        # li_p about 1 V per run; low: (run, terminal) held at 0.15 V instead of 0.45 V
         ripples = ripples or {}
+        swings = swings or {}
         time = time_grid(3.0e-6, 0.4e-9)
         after = np.clip(time - RELEASE, 0, None)
-        for run in ("ref", "i5", "q5", "i0", "q0"):
+        lo = 2 * math.pi * FLO * time
+        for run in ("ref", "i5", "q5", "w5", "i0", "q0"):
             drop_i, drop_q = drops.get(run, (0.0, 0.0))
             scale_i, scale_q = 10 ** (-drop_i / 20), 10 ** (-drop_q / 20)
             vblo = np.full_like(time, 1.2)
@@ -202,14 +207,23 @@ class BlockerTest(Folder):
                 "vcm": vcm,
                 "sumi": 0.6 + 0.004 * np.cos(OMEGA * time) + ripple * np.cos(4 * math.pi * FLO * time),
                 "sumq": 0.6 + 0.5 * ripple * np.cos(4 * math.pi * FLO * time + 1),
+                "lip": 1.0 + swings.get(run, 0.5) * np.cos(lo),
+                "lin": 1.0 - 0.5 * np.cos(lo),
+                "lqp": 1.0 - 0.5 * np.sin(lo),
+                "lqn": 1.0 + 0.5 * np.sin(lo),
             }
+            for terminal in ("rfp", "rfn", "mip", "min", "mqp", "mqn"):
+                columns[terminal] = np.full_like(time, 0.15 if low == (run, terminal) else 0.45)
             write_dat(self.folder, f"blk_{run}.dat", time, columns)
-        write_par(self.folder, "blocker.par", vav=3.16e-3, fif=FIF, flo=FLO, vdd=VDD, slope_max=SLOPE_MAX)
+        write_par(self.folder, "blocker.par", vav=3.16e-3, fif=FIF, flo=FLO, vdd=VDD, slope_max=SLOPE_MAX,
+                  worst_offset_deg=self.offset)
 
     def test_worst_drop_in_both_orders(self):
         cases = (
             ({"i5": (0.8, 0.2), "q5": (0.1, 0.3), "i0": (1.5, 0.4), "q0": (0.6, 1.2)}, 0.8, 1.5),
             ({"i5": (0.3, 0.1), "q5": (0.2, 0.8), "i0": (1.1, 0.4), "q0": (0.6, 1.9)}, 0.8, 1.9),
+            ({"i5": (0.3, 0.1), "q5": (0.2, 0.4), "w5": (0.1, 0.9), "q0": (0.6, 1.9)}, 0.9, 1.9),
+            ({"i5": (0.3, 0.95), "q5": (0.2, 0.4), "w5": (0.1, 0.9), "q0": (0.6, 1.9)}, 0.95, 1.9),
         )
         for drops, worst, worst_0dbm in cases:
             with self.subTest(drops=drops):
@@ -221,6 +235,55 @@ class BlockerTest(Folder):
                 self.assertAlmostEqual(figures["drop_0dbm_db"], worst_0dbm, delta=0.005)
                 self.assertAlmostEqual(figures["gain_ref_i_db"], 20 * math.log10(BLOCKER_GAIN / 3.16e-3), delta=0.01)
                 self.assertEqual(figures["slope_max"], SLOPE_MAX)
+
+    def test_gate_over_channel(self):
+        # li_p peaks at 1 V plus its swing over terminals at 0.45 V; worst run in both orders
+        for swings, worst in (({"i5": 0.9, "w5": 0.7}, 1.45), ({"i5": 0.7, "w5": 0.9}, 1.45),
+                              ({"q5": 0.8}, 1.35)):
+            with self.subTest(swings=swings):
+                self.write_blocker({}, swings=swings)
+                figures = measure.measure_blocker(self.folder)
+                self.assertAlmostEqual(figures["gate_over_channel_v"], worst, delta=0.002)
+
+    def test_gate_over_the_lower_terminal(self):
+        # a mix node at 0.15 V lies under a gate that peaks at 1.5 V; a 0 dBm run does not count
+        self.write_blocker({}, low=("w5", "mqn"))
+        self.assertAlmostEqual(measure.measure_blocker(self.folder)["gate_over_channel_v"], 1.35, delta=0.002)
+        self.write_blocker({}, low=("i0", "rfp"))
+        self.assertAlmostEqual(measure.measure_blocker(self.folder)["gate_over_channel_v"], 1.05, delta=0.002)
+
+    def test_missing_gate_column_fails(self):
+        self.write_blocker({})
+        path = self.folder / "blk_w5.dat"
+        lines = path.read_text().splitlines()
+        header = lines[0].split()
+        drop = header.index("lqn")
+        rows = [" ".join(field for index, field in enumerate(line.split()) if index != drop) for line in lines]
+        path.write_text("\n".join(rows) + "\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.measure_blocker(self.folder)
+
+    def test_worst_phase_at_an_alignment(self):
+        # the alignment's run stands for the worst phase, and no run of its own is read
+        drops = {"i5": (0.7, 0.2), "q5": (0.1, 0.4), "w5": (1.5, 1.5)}
+        for offset, worst in ((0.0, 0.7), (90.0, 0.4)):
+            with self.subTest(offset=offset):
+                self.offset = offset
+                self.write_blocker(drops)
+                (self.folder / "blk_w5.dat").unlink()
+                figures = measure.measure_blocker(self.folder)
+                self.assertAlmostEqual(figures["drop_w5_db"], worst, delta=0.005)
+                self.assertAlmostEqual(figures["drop_db"], 0.7, delta=0.005)
+
+    def test_worst_phase_off_the_alignments_needs_its_run(self):
+        self.write_blocker({})
+        (self.folder / "blk_w5.dat").unlink()
+        with self.assertRaises(measure.MeasureError):
+            measure.measure_blocker(self.folder)
+        self.offset = 200.0
+        self.write_blocker({})
+        with self.assertRaises(measure.MeasureError):
+            measure.measure_blocker(self.folder)
 
     def test_ripple_of_each_carrier_level(self):
         self.write_blocker({}, ripples={"i5": 0.005, "q5": 0.008, "i0": 0.03, "q0": 0.02})
@@ -254,48 +317,115 @@ class BlockerTest(Folder):
 
 
 # LOOPBACK
+CYCLE = 62.5e-9
+SETTLE = 0.2e-6
+FIRST_Q = 56
+
+
+def path_of(time):
+    """1 where rx_seq keys the I path: the Q path runs from the settle start through cycle 55,
+    then the paths alternate every 16 cycles."""
+    cycles = np.floor((time - SETTLE) / CYCLE)
+    return (cycles >= FIRST_Q) & (((cycles - FIRST_Q) // 16) % 2 == 0)
+
+
+def key_waves(time):
+    """key_i and key_q of rx_seq: the 2 MHz key wave, routed to the keyed path."""
+    cycles = np.floor((time - SETTLE) / CYCLE)
+    wave = (cycles >= 0) & (cycles % 8 < 4)
+    on_i = path_of(time)
+    return (wave & on_i) * VDD, (wave & ~on_i) * VDD
+
+
+def keyed_output(time, on, fundamental):
+    """The baseband's answer to a keyed path: the key's square wave, centred, with odd harmonics
+    up to the 15th as the baseband's band leaves them, scaled to a given fundamental."""
+    phase = OMEGA * (time - SETTLE)
+    wave = sum(np.sin(n * phase) / n for n in range(1, 16, 2))
+    return fundamental * wave * on
+
+
 class LoopbackTest(Folder):
-    def write_loopback(self, gain, vinj, injected_angle, injected_scale=1.0):
-        time = time_grid(3.7e-6, 1e-9)
-        angle = math.radians(injected_angle)
-        write_dat(
-            self.folder,
-            "lb_ext.dat",
-            time,
-            {
-                "bbi": tone_wave(time, gain * 0.01, 0, step=0.03),
-                "bbq": tone_wave(time, gain * 0.01, -90, step=0.03),
-                "rst": reset_wave(time),
-            },
-        )
+    def write_loopback(self, gain, vinj, angles=(90, 0), scales=(1.0, 1.0), drop_column=None):
+        # angles: landing angle of the Q path and of the I path from the I axis; scales: loopback
+        # amplitude of the I and Q channel against their external gain
+        time = time_grid(4.8e-6, 1e-9)
+        release = SETTLE + 24 * CYCLE
+        reset = np.interp(time, [0, release - 1e-9, release + 1e-9, time[-1]], [VDD, VDD, 0, 0])
+        write_dat(self.folder, "lb_ext.dat", time, {
+            "bbi": tone_wave(time, gain * 0.01, 0, step=0.03),
+            "bbq": tone_wave(time, gain * 0.01, -90, step=0.03),
+            "rst": reset,
+        })
 
-        # Keyed square wave, scaled so its fundamental carries the wanted share
-        square = np.sign(np.cos(OMEGA * time + 0.4)) * math.pi / 4
-        fundamental = gain * vinj * injected_scale
-        write_dat(
-            self.folder,
-            "lb_inj.dat",
-            time,
-            {
-                "bbi": fundamental * math.cos(angle) * square + 0.02,
-                "bbq": fundamental * math.sin(angle) * square - 0.01,
-                "rst": reset_wave(time),
-            },
-        )
-        write_par(self.folder, "loopback.par", vav=0.01, vinj=vinj, fif=FIF, vdd=VDD)
+        key_i, key_q = key_waves(time)
+        on_i = path_of(time)
+        columns = {"bbi": 0.02 + 0 * time, "bbq": -0.01 + 0 * time, "rst": reset, "keyi": key_i, "keyq": key_q}
+        for on, angle in ((~on_i, angles[0]), (on_i, angles[1])):
+            keyed = keyed_output(time, on, gain * vinj)
+            columns["bbi"] = columns["bbi"] + keyed * math.cos(math.radians(angle)) * scales[0]
+            columns["bbq"] = columns["bbq"] + keyed * math.sin(math.radians(angle)) * scales[1]
+        if drop_column:
+            del columns[drop_column]
+        write_dat(self.folder, "lb_inj.dat", time, columns)
+        write_par(self.folder, "loopback.par", vav=0.01, vinj_i=vinj, vinj_q=vinj, fif=FIF, vdd=VDD)
 
-    def test_equal_channels_read_no_error_at_any_phase(self):
-        for angle in (0, 20, 45, 70, 90):
-            with self.subTest(angle=angle):
-                self.write_loopback(10, 0.003, angle)
+    def test_paths_on_their_axes_read_no_error(self):
+        self.write_loopback(10, 0.003)
+        figures = measure.measure_loopback(self.folder)
+        self.assertAlmostEqual(figures["gain_ext_db"], 20, delta=0.01)
+        for name in ("error_db", "error_i_db", "error_q_db", "channel_error_db"):
+            self.assertAlmostEqual(figures[name], 0, delta=0.01, msg=name)
+        self.assertAlmostEqual(figures["q_path_angle_deg"], 90, delta=0.1)
+        self.assertAlmostEqual(figures["i_path_angle_deg"], 0, delta=0.1)
+
+    def test_landing_angles_do_not_move_the_channels(self):
+        # paths 11 and 20 degrees off their axes; the I window alone would read 0.52 dB low
+        for angles in ((101, 19.6), (79, -19.6), (95, 10)):
+            with self.subTest(angles=angles):
+                self.write_loopback(10, 0.003, angles=angles)
                 figures = measure.measure_loopback(self.folder)
-                self.assertAlmostEqual(figures["gain_ext_db"], 20, delta=0.01)
+                self.assertEqual(figures["channels_solved"], 1)
+                self.assertAlmostEqual(figures["error_i_db"], 0, delta=0.01)
+                self.assertAlmostEqual(figures["error_q_db"], 0, delta=0.01)
                 self.assertAlmostEqual(figures["error_db"], 0, delta=0.01)
-                self.assertAlmostEqual(figures["inj_angle_deg"], angle, delta=0.1)
+                self.assertAlmostEqual(figures["i_path_angle_deg"], abs(angles[1]), delta=0.1)
 
-    def test_injection_one_db_low(self):
-        self.write_loopback(10, 0.003, 30, injected_scale=10 ** (-1 / 20))
-        self.assertAlmostEqual(measure.measure_loopback(self.folder)["error_db"], -1, delta=0.01)
+    def test_each_channel_against_its_own_gain(self):
+        # I 0.6 dB low and Q 0.4 dB high, then I 0.3 dB high and Q 0.8 dB low, then I at half gain
+        for scales, worst in (((10 ** (-0.6 / 20), 10 ** (0.4 / 20)), -0.6),
+                              ((10 ** (0.3 / 20), 10 ** (-0.8 / 20)), -0.8),
+                              ((0.5, 1.0), 20 * math.log10(0.5))):
+            with self.subTest(scales=scales):
+                self.write_loopback(10, 0.003, angles=(97, 12), scales=scales)
+                figures = measure.measure_loopback(self.folder)
+                self.assertAlmostEqual(figures["error_i_db"], 20 * math.log10(scales[0]), delta=0.01)
+                self.assertAlmostEqual(figures["error_q_db"], 20 * math.log10(scales[1]), delta=0.01)
+                self.assertAlmostEqual(figures["channel_error_db"], worst, delta=0.01)
+
+    def test_dead_channel_is_caught(self):
+        for scales, name in (((1e-3, 1.0), "error_i_db"), ((1.0, 1e-3), "error_q_db")):
+            with self.subTest(dead=name):
+                self.write_loopback(10, 0.003, scales=scales)
+                figures = measure.measure_loopback(self.folder)
+                self.assertLess(figures[name], -40)
+                self.assertEqual(figures["channel_error_db"], figures[name])
+
+    def test_missing_key_fails(self):
+        for column in ("keyi", "keyq"):
+            with self.subTest(column=column):
+                self.write_loopback(10, 0.003, drop_column=column)
+                with self.assertRaises(measure.MeasureError):
+                    measure.measure_loopback(self.folder)
+
+    def test_key_never_keyed_fails(self):
+        self.write_loopback(10, 0.003)
+        table = measure.read_table(self.folder, "lb_inj.dat", ("bbi", "bbq", "rst", "keyi", "keyq"))
+        columns = dict(table.columns)
+        columns["keyi"] = np.zeros_like(table.time)
+        write_dat(self.folder, "lb_inj.dat", table.time, columns)
+        with self.assertRaises(measure.MeasureError):
+            measure.measure_loopback(self.folder)
 
 
 # WAKE-UP

@@ -8,7 +8,7 @@
 * every block on the RF node of demod except the conducting switches, which the model adds
 xbias iref pd rf_p rf_n vcm_rf vb_lo vocm ib_ota_i ib_ota_q ib_cmfb_i ib_cmfb_q vdd vss bias_gen
 xlo lo_p lo_n li_p li_n lq_p lq_n vb_lo vss lo_rccr
-xinj lo_p lo_n rf_p rf_n key vcm_rf vdd vss inject
+xinj lo_p lo_n li_p li_n lq_p lq_n rf_p rf_n key_i key_q vcm_rf vdd vss inject
 cw_rf_p rf_p vss 30f
 cw_rf_n rf_n vss 30f
 cw_lo_p lo_p vss 20f
@@ -27,7 +27,8 @@ rload_oq vdd ib_ota_q 50k
 rload_ci vdd ib_cmfb_i 100k
 rload_cq vdd ib_cmfb_q 100k
 vpd pd 0 0
-vkey key 0 0
+vkey_i key_i 0 0
+vkey_q key_q 0 0
 
 * TEST CURRENTS
 * one ampere from rf_n into rf_p, so that v(rf_p, rf_n) reads the differential impedance, and

@@ -1,5 +1,5 @@
 * Model block: the LO at the switch gates and the keyed injection current, on the real LO drive
-* The run parameters v_rf f_rf v_car ph_car v_lo f_lo t_stop t_step come first.
+* The run parameters v_rf f_rf v_car ph_car v_lo f_lo key_i key_q t_stop t_step come first.
 
 .include benches/frontend.inc
 
@@ -13,12 +13,16 @@ cw_rf_p rf_p vss 30f
 cw_rf_n rf_n vss 30f
 cw_lo_p lo_p vss 20f
 cw_lo_n lo_n vss 20f
+cw_li_p li_p vss 15f
+cw_li_n li_n vss 15f
+cw_lq_p lq_p vss 15f
+cw_lq_n lq_n vss 15f
 rhold hold vcm_rf 1k
 chold hold vss 1n
 
-* INJECTION, KEYED ON
+* INJECTION, ONE PATH KEYED ON OR NONE
 * its RF pins return to an AC ground through sense sources, which read the Norton current
-xinj lo_p lo_n inj_p inj_n key vcm_rf vdd vss inject
+xinj lo_p lo_n li_p li_n lq_p lq_n inj_p inj_n key_i key_q vcm_rf vdd vss inject
 vsense_p inj_p inj_hold 0
 vsense_n inj_n inj_hold 0
 rinj_hold inj_hold vcm_rf 1k
@@ -30,14 +34,15 @@ rload_oq vdd ib_ota_q 50k
 rload_ci vdd ib_cmfb_i 100k
 rload_cq vdd ib_cmfb_q 100k
 vpd pd 0 0
-vkey key 0 {vdd}
+vkey_i key_i 0 {key_i * vdd}
+vkey_q key_q 0 {key_q * vdd}
 
 .control
 set num_threads=1
 set wr_singlescale
 save v(li_p) v(li_n) v(lq_p) v(lq_n) i(vsense_p) i(vsense_n) v(vcm_rf) v(vb_lo) v(rf_p) v(rf_n)
 tran $t_step $t_stop 0 $t_step
-wrdata lo_gates.dat v(li_p) v(li_n) v(lq_p) v(lq_n) i(vsense_p) i(vsense_n) v(rf_p) v(rf_n)
+wrdata $run_data v(li_p) v(li_n) v(lq_p) v(lq_n) i(vsense_p) i(vsense_n) v(rf_p) v(rf_n)
 meas tran vcm_rf_v avg v(vcm_rf) from=$t_from to=$t_stop
 meas tran vb_lo_v avg v(vb_lo) from=$t_from to=$t_stop
 .endc

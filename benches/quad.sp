@@ -1,19 +1,30 @@
 * Switch on-resistance of the mixer quad, gates held at the LO's high and low levels
 
 * Two copies of the quad, one with lo_p high (m1, m2 on) and one with lo_n high (m3, m4 on).
-* A differential test current of 20 uA enters the baseband pins; the RF pins return it to the
-* common mode through the balun's 100 ohm per side. The baseband pins carry the next stage's
-* hold and input capacitors, which take no current at DC.
+* The gates sit 0.6 V above and below vb_lo, a weak arm's LO peak, and the RF pins return to
+* vcm_rf through the balun's 100 ohm per side; vb_lo and vcm_rf come from bias_gen at the corner.
+* A differential test current of 20 uA enters the baseband pins, which carry the next stage's
+* hold and input capacitors.
 
-.param v_on=1.55 v_off=0.55 v_cm=0.47
+.param v_peak=0.6
 
-vcm cm 0 {v_cm}
-vhigh g_hi 0 {v_on}
-vlow g_lo 0 {v_off}
+.include cells/bias_gen.spice
+
+* BIAS
+vdd vdd 0 {vdd}
+iref_src 0 iref 10u
+vpd pd 0 0
+xbias iref pd vcm_rf vcm_rf vcm_rf vb_lo vocm ib_oi ib_oq ib_ci ib_cq vdd 0 bias_gen
+rload_oi vdd ib_oi 50k
+rload_oq vdd ib_oq 50k
+rload_ci vdd ib_ci 100k
+rload_cq vdd ib_cq 100k
+vhigh g_hi vb_lo {v_peak}
+vlow vb_lo g_lo {v_peak}
 
 * LO_P HIGH
-rsp_a cm rfp_a 100
-rsn_a cm rfn_a 100
+rsp_a vcm_rf rfp_a 100
+rsn_a vcm_rf rfn_a 100
 xquad_a rfp_a rfn_a g_hi g_lo bbp_a bbn_a 0 mixer_quad
 chold_a bbp_a bbn_a 14p
 cinp_a bbp_a 0 13p
@@ -22,8 +33,8 @@ itp_a 0 bbp_a 20u
 itn_a bbn_a 0 20u
 
 * LO_N HIGH
-rsp_b cm rfp_b 100
-rsn_b cm rfn_b 100
+rsp_b vcm_rf rfp_b 100
+rsn_b vcm_rf rfn_b 100
 xquad_b rfp_b rfn_b g_lo g_hi bbp_b bbn_b 0 mixer_quad
 chold_b bbp_b bbn_b 14p
 cinp_b bbp_b 0 13p
@@ -59,6 +70,8 @@ if r4 < ron_min
   let ron_min = r4
 end
 let ron_spread_pct = 100 * (ron_ohm - ron_min) / ron_min
-print ron_ohm ron_spread_pct
+let vcm_rf_v = v(vcm_rf)
+let vb_lo_v = v(vb_lo)
+print ron_ohm ron_spread_pct vcm_rf_v vb_lo_v
 .endc
 .end

@@ -1,12 +1,25 @@
 * I/Q phase difference and amplitude split of the RC-CR network at 915 MHz
 
-* The LO comes from 50 ohm per side through DC blocks; vb_lo is held as bias_gen holds it.
-* Each output pair drives the gates of one mixer quad (schematic), whose RF and baseband pins
-* sit at their bias behind the balun and the hold capacitor.
+* The LO comes from 50 ohm per side through DC blocks; vb_lo and vcm_rf come from bias_gen at
+* the corner. Each output pair drives the gates of one mixer quad (schematic), whose RF and
+* baseband pins sit at vcm_rf behind the balun and the hold capacitor, and the injection's
+* branches (schematic), unkeyed.
 
-.param f_lo=915e6 v_vb=1.07 v_cm=0.47
+.param f_lo=915e6
 
 .include cells/mixer_quad.spice
+.include cells/inject.spice
+.include cells/bias_gen.spice
+
+* BIAS
+vdd vdd 0 {vdd}
+iref_src 0 iref 10u
+vpd pd 0 0
+xbias iref pd vcm_rf vcm_rf vcm_rf vb_lo vocm ib_oi ib_oq ib_ci ib_cq vdd 0 bias_gen
+rload_oi vdd ib_oi 50k
+rload_oq vdd ib_oq 50k
+rload_ci vdd ib_ci 100k
+rload_cq vdd ib_cq 100k
 
 * LO SOURCE
 vlo_p src_p 0 dc 0 ac 0.5
@@ -16,25 +29,20 @@ rs_n src_n blk_n 50
 cb_p blk_p lo_p 10p
 cb_n blk_n lo_n 10p
 
-* GATE BIAS, AS FROM BIAS_GEN
-vvb vb_src 0 {v_vb}
-rvb vb_src vb_lo 5k
-cvb vb_lo 0 0.8p
-
 xdut lo_p lo_n li_p li_n lq_p lq_n vb_lo 0 lo_rccr
 
-* NEXT STAGE, BOTH QUADS
-vcm cm 0 {v_cm}
-rrf_p cm rf_p 100
-rrf_n cm rf_n 100
+* NEXT STAGE, BOTH QUADS AND THE INJECTION
+rrf_p vcm_rf rf_p 100
+rrf_n vcm_rf rf_n 100
 xquad_i rf_p rf_n li_p li_n mi_p mi_n 0 mixer_quad
 xquad_q rf_p rf_n lq_p lq_n mq_p mq_n 0 mixer_quad
+xinj lo_p lo_n li_p li_n lq_p lq_n rf_p rf_n 0 0 vcm_rf vdd 0 inject
 chold_i mi_p mi_n 14p
 chold_q mq_p mq_n 14p
-rmi_p mi_p cm 100k
-rmi_n mi_n cm 100k
-rmq_p mq_p cm 100k
-rmq_n mq_n cm 100k
+rmi_p mi_p vcm_rf 100k
+rmi_n mi_n vcm_rf 100k
+rmq_p mq_p vcm_rf 100k
+rmq_n mq_n vcm_rf 100k
 
 .control
 ac lin 1 915e6 915e6

@@ -79,8 +79,9 @@ cload_n out_n 0 1p
 .include benches/frontend.inc
 vpd pd 0 0
 vrst bb_rst 0 0
-vkey key 0 0
-xdut rf_p rf_n lo_p lo_n bbi_p bbi_n bbq_p bbq_n iref pd bb_rst key vdd vss demod
+vkey_i key_i 0 0
+vkey_q key_q 0 0
+xdut rf_p rf_n lo_p lo_n bbi_p bbi_n bbq_p bbq_n iref pd bb_rst key_i key_q vdd vss demod
 .ends chain
 
 * BIAS TREE ALONE

@@ -3,7 +3,7 @@
 
 angle:   the conduction-angle sweep of the vb_lo offset resistor (with the blocker too).
 step:    the tone bench at a 60 ps and a 19.9 ps maximum step.
-carrier: the blocker bench at its two worst corners over the levers of the carrier analysis.
+carrier: the carrier model at every corner over the LO-path candidates of the carrier analysis.
 """
 import os
 import re
@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "sweep"
 OFFSET_LINE = re.compile(r"^(xroff g vb_lo vss sky130_fd_pr__res_high_po W=1 L=)(\S+)", re.MULTILINE)
 LOW_LINE = re.compile(r"^(xrlow vb_lo vss vss sky130_fd_pr__res_high_po W=1 L=)(\S+)", re.MULTILINE)
-STRING_SQUARES = 174.2       # roff plus rlow lengths, held so that vcm_rf stays put
+STRING_SQUARES = 144.7       # roff plus rlow lengths, held so that vcm_rf stays put
 LAYOUT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
 
@@ -98,10 +98,9 @@ def step():
               f" difference {coarse[name] - fine[name]:+.3f}")
 
 
-# CARRIER LEVERS
-CARRIER_CORNERS = ("ss_cold", "ff_hot")
-OLD_OTA = "784c7c3"          # the OTA before its sinks and top sources were degenerated
-FOLLOWER_BIAS = "9de07a7"    # bias_gen with vcm_rf taken from the replica follower, before the buffer
+# LO-PATH CANDIDATES ON THE CARRIER MODEL
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+LANDED = "2ad7fd4"           # the LO path before the gate-overdrive redesign
 
 
 def edit_text(path, old, new, count=1):
@@ -111,104 +110,95 @@ def edit_text(path, old, new, count=1):
     path.write_text(text.replace(old, new))
 
 
-def drop_lines(path, prefix):
-    lines = path.read_text().splitlines(keepends=True)
-    kept = [line for line in lines if not line.startswith(prefix)]
-    if len(kept) == len(lines):
-        raise RuntimeError(f"{path}: no line starts with {prefix}")
-    path.write_text("".join(kept))
+def landed(folder):
+    """The whole project at the landed commit, with today's carrier record, which sweeps the
+    carrier phase, in place of its own."""
+    shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    archive = subprocess.run(["git", "archive", LANDED], cwd=ROOT, capture_output=True, check=True).stdout
+    subprocess.run(["tar", "-x"], cwd=folder, input=archive, check=True)
+    for name in ("carrier.py", "carrier_record.py"):
+        shutil.copy(ROOT / "model" / name, folder / "model" / name)
+    subprocess.run(["make", "all"], cwd=folder, check=True, capture_output=True)
 
 
-def committed(revision, cell):
+def arm_resistors(length):
     def edit(folder):
-        text = subprocess.run(["git", "show", f"{revision}:cells/{cell}.spice"], cwd=ROOT,
-                              capture_output=True, text=True, check=True).stdout
-        (folder / "cells" / f"{cell}.spice").write_text(text)
+        edit_text(folder / "cells" / "lo_rccr.spice", "W=2 L=13.66", f"W=2 L={length:g}", count=4)
     return edit
 
 
-def hold(width):
-    def edit(folder):
-        edit_text(folder / "cells" / "bb_fb.spice", "cap_mim_m3_1 W=83.5 L=83.5", f"cap_mim_m3_1 W={width:g} L={width:g}")
-    return edit
+def gate_offset(folder):
+    """vb_lo 80 mV above the replica's gate instead of 22 mV below it: the mirror feeds vb_lo,
+    and the offset resistor sits between vb_lo and g."""
+    path = folder / "cells" / "bias_gen.spice"
+    edit_text(path, "xroff g vb_lo vss sky130_fd_pr__res_high_po W=1 L=2.2",
+              "xroff vb_lo g vss sky130_fd_pr__res_high_po W=1 L=12.3")
+    edit_text(path, "xrlow vb_lo vss vss sky130_fd_pr__res_high_po W=1 L=142.5",
+              "xrlow g vss vss sky130_fd_pr__res_high_po W=1 L=144.7")
+    edit_text(path, "xmps g pg vdd vdd", "xmps vb_lo pg vdd vdd")
 
 
 def switch_width(width):
     def edit(folder):
-        edit_text(folder / "layout" / "core.py", "SWITCH_W = 15.0", f"SWITCH_W = {width:g}")
-        edit_text(folder / "cells" / "mixer_quad.spice", " W=15 nf=3 ", f" W={width:g} nf=3 ", count=4)
+        edit_text(folder / "layout" / "core.py", "SWITCH_W = 20.0", f"SWITCH_W = {width:g}")
+        edit_text(folder / "cells" / "mixer_quad.spice", " W=20 nf=3 ", f" W={width:g} nf=3 ", count=4)
         # the chain simulates the drawn quad, so its GDS is drawn again
         subprocess.run([LAYOUT_PYTHON, "layout/core.py", "build/gds"], cwd=folder, check=True,
                        capture_output=True)
     return edit
 
 
-def lo_level(scale):
-    def edit(folder):
-        edit_text(folder / "benches" / "chain.py", '"v_rf": TONE_EMF, "f_rf": 917e6, "v_lo": 1.0,',
-                  f'"v_rf": TONE_EMF, "f_rf": 917e6, "v_lo": {scale:g},')
-    return edit
+def bias_not_lowered(folder):
+    edit_text(folder / "cells" / "bias_gen.spice", "xrlow vb_lo vss vss sky130_fd_pr__res_high_po W=1 L=142.5",
+              "xrlow vb_lo vss vss sky130_fd_pr__res_high_po W=1 L=172")
 
 
-CARRIER_LEVERS = [
-    ("as designed", lambda folder: None),
-    ("no common-mode hold capacitors", lambda folder: drop_lines(folder / "cells" / "bb_fb.spice", "xccm_")),
-    ("no mix-node DC resistors", lambda folder: drop_lines(folder / "cells" / "bb_fb.spice", "xrdc_")),
-    ("neither (the first cut's mix node)", lambda folder: (
-        drop_lines(folder / "cells" / "bb_fb.spice", "xccm_"),
-        drop_lines(folder / "cells" / "bb_fb.spice", "xrdc_"))),
-    ("differential hold halved, 7 pF", hold(59)),
-    ("no differential hold (common-mode hold only)", lambda folder: drop_lines(folder / "cells" / "bb_fb.spice", "xchold")),
-    ("vcm_rf from the replica follower, no buffer", committed(FOLLOWER_BIAS, "bias_gen")),
-    ("OTA of the first cut", committed(OLD_OTA, "bb_ota")),
-    ("narrower conduction, roff 11.3 squares", roff(11.3)),
-    ("LO 2 dB stronger (gate swing)", lo_level(1.259)),
-    ("LO 2 dB weaker (gate swing)", lo_level(0.794)),
-    ("wider conduction, roff 0.5 squares", roff(0.5)),
-    ("narrower switches, 10 um", switch_width(10)),
-    ("wider switches, 22.5 um", switch_width(22.5)),
+CANDIDATES = [
+    ("LO path as landed (2ad7fd4)", landed),
+    ("as built", lambda folder: None),
+    ("arm R 10 % higher (wRC 1.01)", arm_resistors(15.05)),
+    ("arm R 8 % lower (wRC 0.85)", arm_resistors(12.48)),
+    ("gate bias 80 mV above the replica", gate_offset),
+    ("switches 15 um", switch_width(15)),
+    ("switches 25 um", switch_width(25)),
+    ("vcm_rf and vb_lo not lowered", bias_not_lowered),
 ]
 
 
 def carrier(*numbers):
     def variant(job):
         number, (label, edit) = job
-        folder = copy(f"carrier_{number}", edit)
-        figures = []
-        for corner in CARRIER_CORNERS:
-            # a run that breaks its slope bound or fails is recorded as such, not dropped
-            try:
-                figures.append(simulate(folder, "blocker", corner))
-            except RuntimeError as error:
-                lines = str(error).splitlines()
-                reason = next((line for line in lines if re.search(r"exceeds|not measured|error", line, re.I)),
-                              next((line for line in lines if "blocker" in line), "failed"))
-                figures.append({"failed": reason.strip()})
+        folder = copy(f"lo_{number}", edit)
+        result = subprocess.run(["signoff", "sim", "benches/records.toml", "carrier", "--corner", ",".join(CORNERS),
+                                 "--samples", "0"], cwd=folder, capture_output=True, text=True)
+        figures = {}
+        for corner in CORNERS:
+            line = next((line for line in result.stdout.splitlines() if line.startswith(f"carrier {corner}:")), "")
+            figures[corner] = dict((key, float(value)) for key, value in
+                                   re.findall(r"(\w+)=(-?[\d.]+(?:e[-+]?\d+)?)", line))
         return figures
 
-    # each blocker run takes five cores, so two variants run at a time
+    # each carrier record runs five block decks at four corners, so two candidates run at a time
     with ThreadPoolExecutor(2) as pool:
-        chosen = [(int(n), CARRIER_LEVERS[int(n)]) for n in numbers] or list(enumerate(CARRIER_LEVERS))
+        chosen = [(int(n), CANDIDATES[int(n)]) for n in numbers] or list(enumerate(CANDIDATES))
         rows = list(pool.map(variant, chosen))
-    heading = " | ".join(f"{corner} aligned I / Q (dB)" for corner in CARRIER_CORNERS)
-    print(f"| Lever | {heading} | worst (dB) | reference gain I / Q (dB) |")
-    print("|---|" + "---|" * (len(CARRIER_CORNERS) + 2))
-    failures = []
+    print("| Candidate | " + " | ".join(f"{corner}: drop aligned / worst phase (dB), gate over channel (V)"
+                                        for corner in CORNERS) + " | gain, worst channel and corner (dB) |")
+    print("|---|" + "---|" * (len(CORNERS) + 1))
     for (_, (label, _)), figures in zip(chosen, rows):
-        cells = " | ".join("failed" if "failed" in f else f"{f['drop_i5_db']:.2f} / {f['drop_q5_db']:.2f}"
-                           for f in figures)
-        measured = [f for f in figures if "failed" not in f]
-        worst = f"{max(f['drop_db'] for f in measured):.2f}" if measured else "failed"
-        gains = f"{measured[0]['gain_ref_i_db']:.2f} / {measured[0]['gain_ref_q_db']:.2f}" if measured else ""
-        print(f"| {label} | {cells} | {worst} | {gains} |")
-        failures += [f"{label}, {corner}: {f['failed']}" for corner, f in zip(CARRIER_CORNERS, figures)
-                     if "failed" in f]
-    for failure in failures:
-        print(f"failed: {failure}")
+        cells = []
+        for corner in CORNERS:
+            f = figures[corner]
+            cells.append("failed" if "drop_m5_db" not in f else
+                         f"{f['drop_m5_db']:.2f} / {f['drop_m5_worst_db']:.2f}, {f['gate_over_channel_m5_v']:.2f}")
+        gains = [min(f["gain_i_db"], f["gain_q_db"]) for f in figures.values() if "gain_i_db" in f]
+        gain = f"{min(gains):.2f}" if gains else "failed"
+        print(f"| {label} | " + " | ".join(cells) + f" | {gain} |")
 
 
 if __name__ == "__main__":
     runs = {"angle": angle, "step": step, "carrier": carrier}
     if len(sys.argv) < 2 or sys.argv[1] not in runs or (sys.argv[2:] and sys.argv[1] != "carrier"):
-        sys.exit("usage: sweep.py angle|step|carrier [lever numbers]")
+        sys.exit("usage: sweep.py angle|step|carrier [candidate numbers]")
     runs[sys.argv[1]](*sys.argv[2:])

@@ -9,7 +9,7 @@
 .include benches/sequencer.inc
 .include cells/demod.spice
 
-xdut rf_p rf_n lo_p lo_n bbi_p bbi_n bbq_p bbq_n iref pd bb_rst key vdd vss demod
+xdut rf_p rf_n lo_p lo_n bbi_p bbi_n bbq_p bbq_n iref pd bb_rst key_i key_q vdd vss demod
 
 .control
 save v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n) v(bb_rst) v(vdd) v(rf_p) v(rf_n)

@@ -35,7 +35,7 @@ xmpoff pg pdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2
 * g = vcm_rf + Vgs of the replica; the 20 uA drop across roff (22 mV) is the conduction-angle
 * offset, near zero because the carrier needs the overdrive of wide windows (see the sweep)
 xroff g vb_lo vss sky130_fd_pr__res_high_po W=1 L=2.2
-xrlow vb_lo vss vss sky130_fd_pr__res_high_po W=1 L=172
+xrlow vb_lo vss vss sky130_fd_pr__res_high_po W=1 L=142.5
 xcvb vb_lo vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20  $ 0.8 pF: 55 ns with the string, so vb_lo settles well inside the reset
 
 * SWITCH REPLICA FOLLOWER
@@ -53,7 +53,7 @@ xmba ba vcm_rf bt bt sky130_fd_pr__pfet_01v8_lvt L=2 W=16 ad=4.64 as=4.64 pd=32.
 xmbb by vrep bt bt sky130_fd_pr__pfet_01v8_lvt L=2 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ lvt keeps the tail saturated at 0.3 V inputs
 xmla ba ba vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load, 5 uA
 xmlb by ba vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load, 5 uA
-xmsnk vcm_rf by vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ four loads wide, so it sinks the copy's 20 uA at balance
+xmsnk vcm_rf by vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ lvt, since vcm_rf sits near 0.1 V at ss_hot and leaves it under 0.2 V of drain
 xmsrc vdd g vcm_rf vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 ad=1.45 as=1.45 pd=10.6 ps=10.6  $ copy of the replica, 20 uA at the same Vgs
 xcby by vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10  $ 0.2 pF dominant pole, about 60 degrees of margin even with the RF pins unloaded
 xmbyoff by pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ sink held off in power-down

@@ -7,23 +7,28 @@ from pathlib import Path
 import klayout.db as db
 
 # DEVICE SIZES (um), as in cells/*.spice
-SWITCH_W = 15.0       # mixer_quad, each switch
+SWITCH_W = 20.0       # mixer_quad, each switch
 SWITCH_NF = 3
 SWITCH_L = 0.15
-ARM_R_W = 4.0         # lo_rccr ri and rq, inject rr
-ARM_R_L = 18.42
+ARM_R_W = 2.0         # lo_rccr ri and rq
+ARM_R_L = 13.66
 BIAS_R_W = 0.35       # lo_rccr rb
-BIAS_R_L = 21.5
-SHUNT_C = 5.07        # lo_rccr ci, side of the square
-SERIES_C = 7.22       # lo_rccr cq
-REPLICA_C = 3.79      # inject cr
-COUPLING_C = 4.64     # inject cc
-INJECT_W = 2.0        # inject series and shunt switches
-INJECT_L = 0.15
+BIAS_R_L = 53.5
+SHUNT_C = 3.94        # lo_rccr ci, side of the square
+SERIES_C = 5.57       # lo_rccr cq
+PATH_R_W = 0.35       # inject ra and rb
+PIN_R_L = 23.2        # inject ra
+GATE_R_L = 13.36      # inject rb
+PATH_C = 2.24         # inject ca and cb
+PASS_N_W = 1.0        # inject transmission gates
+PASS_N_L = 0.15
+PASS_P_W = 2.0
+PASS_P_L = 0.35
 INV1_N_W = 0.42
 INV1_P_W = 0.84
 INV2_N_W = 0.84
 INV2_P_W = 1.68
+INV_L = 0.15
 
 # LAYERS
 LAYERS = {
@@ -45,6 +50,7 @@ BAR_GAP = 1.0
 CAP_GAP = 2.5
 CAP_CLEAR = 2.0       # capm to the nearest met3 pad
 TAP = 0.41
+WELL_GAP = 1.6        # extra room on either side of an n-well edge
 
 
 def grid(value):
@@ -81,31 +87,37 @@ def spread(start, stop, size, pitch):
 
 class Channel:
     """Horizontal met2 tracks, one per net (vss may repeat as a shield), fed by met1 stubs and
-    met3 or met4 straps."""
+    met3 or met4 straps. Two nets may share a track, written "left right": each then covers only
+    its own connections, and a port runs on to its end of the channel."""
 
     def __init__(self, sheet, top, nets, x1, x2, ports=()):
         self.sheet, self.x1, self.x2, self.ports = sheet, x1, x2, ports
-        self.tracks = [(net, top - TRACK / 2 - k * PITCH) for k, net in enumerate(nets)]
+        rows = [entry.split() for entry in nets]
+        self.tracks = [(net, top - TRACK / 2 - k * PITCH) for k, row in enumerate(rows) for net in row]
+        self.shared = {net: side for row in rows if len(row) > 1 for net, side in zip(row, ("left", "right"))}
+        self.reach = {net: [] for net in self.shared}
         self.y = {net: y for net, y in self.tracks[::-1]}
-        self.top, self.bottom = top, top - TRACK - (len(nets) - 1) * PITCH
+        self.top, self.bottom = top, top - TRACK - (len(rows) - 1) * PITCH
 
-    def nearest(self, net, y):
+    def nearest(self, net, x, y):
+        if net in self.reach:
+            self.reach[net].append(x)
         return min((abs(track - y), track) for name, track in self.tracks if name == net)[1]
 
     def stub(self, x, y, net, width=STUB):
-        track = self.nearest(net, y)
+        track = self.nearest(net, x, y)
         far = track - TRACK / 2 if y > track else track + TRACK / 2
         self.sheet.box("met1", x - width / 2, y, x + width / 2, far)
         self.sheet.square("via1", x, track, 0.15)
 
     def strap3(self, x, y, net):
-        track = self.nearest(net, y)
+        track = self.nearest(net, x, y)
         far = track - TRACK / 2 if y > track else track + TRACK / 2
         self.sheet.box("met3", x - 0.25, y, x + 0.25, far)
         self.sheet.square("via2", x, track, 0.2)
 
     def strap4(self, x, y, net):
-        track = self.nearest(net, y)
+        track = self.nearest(net, x, y)
         far = track - TRACK / 2 if y > track else track + TRACK / 2
         self.sheet.box("met4", x - 0.25, y, x + 0.25, far)
         self.sheet.square("via3", x, track, 0.2)
@@ -115,9 +127,14 @@ class Channel:
     def finish(self):
         labelled = set()
         for net, y in self.tracks:
-            self.sheet.box("met2", self.x1, y - TRACK / 2, self.x2, y + TRACK / 2)
+            x1, x2 = self.x1, self.x2
+            if net in self.shared:
+                x1, x2 = min(self.reach[net]) - 0.4, max(self.reach[net]) + 0.4
+                if net in self.ports:
+                    x1, x2 = (self.x1, x2) if self.shared[net] == "left" else (x1, self.x2)
+            self.sheet.box("met2", x1, y - TRACK / 2, x2, y + TRACK / 2)
             if net in self.ports and net not in labelled:
-                self.sheet.label("met2_label", net, self.x1 + 0.3, y)
+                self.sheet.label("met2_label", net, x1 + 0.3 if x1 == self.x1 else x2 - 0.3, y)
                 labelled.add(net)
 
 
@@ -238,8 +255,8 @@ def mim(sheet, x0, y0, side, top_net, bottom_net, channel):
     for x in spread(x0 + 0.14, x0 + side - 0.14, 0.2, 0.4):
         for y in spread(y0 + 0.14, y0 + side - 0.14, 0.2, 0.4):
             sheet.square("via3", x, y, 0.2)
-    channel.strap3(x0 + 0.25 * side, y0 - 0.2, bottom_net)
-    channel.strap4(x0 + 0.75 * side, y0 + 0.5, top_net)
+    channel.strap3(x0 + round(0.25 * side, 2), y0 - 0.2, bottom_net)
+    channel.strap4(x0 + round(0.75 * side, 2), y0 + 0.5, top_net)
 
 
 def mim_row(sheet, xc, y0, caps, channel):
@@ -255,7 +272,7 @@ def mim_row(sheet, xc, y0, caps, channel):
 # CELLS
 def mixer_quad():
     sheet = Sheet("mixer_quad")
-    finger = SWITCH_W / (2 * SWITCH_NF)
+    finger = round(SWITCH_W / (2 * SWITCH_NF), 2)  # on the 10 nm grid, so the cuts centre on the 5 nm grid
     span = (SWITCH_NF + 1) * SD + SWITCH_NF * SWITCH_L
     switches = {"m1": ("rf_p", "bb_p", "lo_p"), "m2": ("rf_n", "bb_n", "lo_p"),
                 "m3": ("rf_p", "bb_n", "lo_n"), "m4": ("rf_n", "bb_p", "lo_n")}
@@ -312,57 +329,94 @@ def lo_rccr():
     return sheet
 
 
+def inject_side(rf, sa, sb, key, inverted, driven):
+    """Devices of one side from the outside in, as (kind, lvt, width, length, nets, gate): the
+    switch nfets and one key chain's nfet, then in the well its pfets and the switch pfets."""
+    switches = [(rf, sa, "qd", "qb"), (sa, "vcm_rf", "qb", "qd"), (rf, sb, "id", "ib"), (sb, "vcm_rf", "ib", "id")]
+    outside = [("n", True, PASS_N_W, PASS_N_L, [a, b], gate) for a, b, gate, _ in switches]
+    outside += [("n", False, INV1_N_W, INV_L, [inverted, "vss"], key),
+                ("n", False, INV2_N_W, INV_L, ["vss", driven], inverted)]
+    inside = [("p", False, INV1_P_W, INV_L, [inverted, "vdd"], key),
+              ("p", False, INV2_P_W, INV_L, ["vdd", driven], inverted)]
+    inside += [("p", True, PASS_P_W, PASS_P_L, [a, b], gate) for a, b, _, gate in switches]
+    return outside, inside
+
+
 def inject():
     sheet = Sheet("inject")
-    sizes = {"rr_p": (ARM_R_W, ARM_R_L), "rr_n": (ARM_R_W, ARM_R_L)}
-    ends = {"rr_p": ("lo_p", "x_p"), "rr_n": ("lo_n", "x_n")}
-    order = ["rr_p", "rr_n", "rr_n", "rr_p"]  # symmetric
-    lengths = [ARM_R_L / 2] * len(order)
-    res_width = len(order) * ARM_R_W + (len(order) - 1) * BAR_GAP
-    mos_x = res_width + 2.5
-    switch_span = 2 * SD + INJECT_L
-    # series and shunt pair mirrored, then the key inverters, pfets in their well
-    units = [("mh_p", INJECT_W, ["vcm_rf", "s_p"], "keyb", "n"), ("ms_p", INJECT_W, ["s_p", "rf_p"], "keyd", "n"),
-             ("ms_n", INJECT_W, ["rf_n", "s_n"], "keyd", "n"), ("mh_n", INJECT_W, ["s_n", "vcm_rf"], "keyb", "n"),
-             ("mi1n", INV1_N_W, ["keyb", "vss"], "key", "n"), ("mi2n", INV2_N_W, ["vss", "keyd"], "keyb", "n"),
-             ("mi1p", INV1_P_W, ["keyb", "vdd"], "key", "p"), ("mi2p", INV2_P_W, ["vdd", "keyd"], "keyb", "p")]
-    well_x = mos_x + 6 * (switch_span + GAP) + 0.5
-    xs = [mos_x + k * (switch_span + GAP) + (1.6 if k >= 6 else 0) for k in range(len(units))]
-    x_end = xs[-1] + switch_span + GAP + TAP + 0.5
-    # p and n mirrored about vcm_rf, with vss shields between the LO side and the RF pins
-    nets = ["vdd", "keyd", "keyb", "key", "vss", "lo_p", "x_p", "s_p", "vss", "rf_p", "vcm_rf", "rf_n",
-            "vss", "s_n", "x_n", "lo_n", "vss"]
-    ports = ["lo_p", "lo_n", "rf_p", "rf_n", "key", "vcm_rf", "vdd", "vss"]
-    top = Channel(sheet, max(lengths) + HEAD + 0.6 + len(nets) * PITCH, nets, -2.0, x_end + 1.0, ports=ports)
-    bottom = Channel(sheet, -HEAD - 0.6, ["rr_p_mid", "rr_n_mid"], -1.0, res_width + 1.0)
-    x1 = res_array(sheet, 0, order, sizes, ends, top, bottom)
-    res_markers(sheet, *res_bbox(0, x1, lengths))
+    sizes = {name: (PATH_R_W, PIN_R_L if name.startswith("ra") else GATE_R_L)
+             for name in ("ra_p", "rb_p1", "rb_p2", "ra_n", "rb_n1", "rb_n2")}
+    ends = {"ra_p": ("lo_p", "ya_p"), "rb_p1": ("li_p", "yb_p1"), "rb_p2": ("lq_n", "yb_p2"),
+            "ra_n": ("lo_n", "ya_n"), "rb_n1": ("li_n", "yb_n1"), "rb_n2": ("lq_p", "yb_n2")}
+    order = ["ra_p", "rb_p1", "rb_p2", "rb_p2", "rb_p1", "ra_p"]  # common centroid on each side
+    mirrored = [name.replace("_p", "_n") for name in order[::-1]]
+    lengths = [PIN_R_L / 2, GATE_R_L / 2]
+    res_width = len(order) * PATH_R_W + (len(order) - 1) * BAR_GAP
 
-    y_top = top.bottom - 0.8
-    for x, (_, width, sd, gate, kind) in zip(xs, units):
-        mos(sheet, x, y_top - width, width, sd, gate, top, kind)
-    y_low = y_top - INJECT_W - 1.5
-    y_tap = y_top - INJECT_W - 1.67 - TAP  # substrate tap beside the nfets, for latch-up
-    tap_strip(sheet, mos_x - 0.8, y_tap, well_x - 0.8, y_tap + TAP)
-    well = (well_x, y_low - 0.6, x_end + 0.3, top.bottom - 0.1)
-    sheet.box("nwell", *well)
-    tap_strip(sheet, x_end - TAP - 0.2, y_top - 2.0, x_end - 0.2, y_top, kind="n")
-    top.stub(x_end - TAP / 2 - 0.2, y_top - 0.5, "vdd")
+    # p side from the left, the n side its mirror image about the n-tap
+    outside, inside = inject_side("rf_p", "sa_p", "sb_p", "key_q", "qb", "qd")
+    x, places = 0.5, []
+    for k, device in enumerate(outside + inside):
+        if k == len(outside):
+            x += WELL_GAP
+            well_x = x - 0.8
+        places.append((x, device))
+        x += 2 * SD + device[3] + GAP
+    centre = x + TAP / 2
+    outside, inside = inject_side("rf_n", "sa_n", "sb_n", "key_i", "ib", "id")
+    places += [(2 * centre - x - 2 * SD - device[3], device) for (x, _), device in zip(places, outside + inside)]
+    width = 2 * centre
+    left, right = -3.0, width + 3.0
 
-    caps = [(COUPLING_C, "x_p", "s_p"), (REPLICA_C, "x_p", "x_n"), (COUPLING_C, "x_n", "s_n")]
-    cap_top = mim_row(sheet, res_width / 2, top.top + CAP_CLEAR, caps, top)
+    # switches on the RF tracks, resistors and MIMs under the LO tracks
+    # A p net and its n twin share one track, so each couples alike into rf_p and rf_n and what
+    # leaks through stays common mode.
+    nets = ["rf_p", "rf_n", "vcm_rf", "sa_p sa_n", "sb_p sb_n", "vss", "qb", "qd", "ib", "id", "key_q key_i", "vdd",
+            "vss", "lo_p lo_n", "li_p li_n", "lq_n lq_p", "ya_p ya_n", "yb_p1 yb_n1", "yb_p2 yb_n2"]
+    ports = ["lo_p", "lo_n", "li_p", "li_n", "lq_p", "lq_n", "rf_p", "rf_n", "key_i", "key_q", "vcm_rf", "vdd"]
+    top = Channel(sheet, max(lengths) + HEAD + 0.6 + len(nets) * PITCH, nets, left + TAP + 0.2, right - TAP - 0.2,
+                  ports=ports)
+    bottoms = []
+    for x0, names in ((0, order), (width - res_width, mirrored)):
+        links = [f"{name}_mid" for name in dict.fromkeys(names)]
+        bottom = Channel(sheet, -HEAD - 0.6, links, x0 - 1.0, x0 + res_width + 1.0)
+        x1 = res_array(sheet, x0, names, sizes, ends, top, bottom)
+        res_markers(sheet, *res_bbox(x0, x1, lengths))
+        bottoms.append(bottom)
 
-    # ring to the vss track at both ends of the channel
-    box = (-4.0, bottom.bottom - 1.5, x_end + 2.5, cap_top + 1.5)
+    # MIMs beside the resistors, so the y nodes stay short
+    cap_row = 3 * PATH_C + 2 * CAP_GAP
+    y_cap = top.bottom - CAP_CLEAR - PATH_C
+    caps = [(PATH_C, "ya_p", "sa_p"), (PATH_C, "yb_p1", "sb_p"), (PATH_C, "yb_p2", "sb_p")]
+    mim_row(sheet, res_width + 1.0 + cap_row / 2, y_cap, caps, top)
+    caps = [(PATH_C, "yb_n2", "sb_n"), (PATH_C, "yb_n1", "sb_n"), (PATH_C, "ya_n", "sa_n")]
+    mim_row(sheet, width - res_width - 1.0 - cap_row / 2, y_cap, caps, top)
+
+    y_base = top.top + 0.5
+    for x, (kind, lvt, size, length, sd, gate) in places:
+        mos(sheet, x, y_base, size, sd, gate, top, kind, lvt, length)
+
+    # wells and taps
+    y_well = y_base + PASS_P_W + 1.27
+    box = (left, bottoms[0].bottom - 1.5, right, y_well + 0.5 + TAP)
+    sheet.box("nwell", well_x, y_base - 0.6, width - well_x, y_well)
+    tap_strip(sheet, centre - TAP / 2, y_base, centre + TAP / 2, y_base + 2.0, kind="n")
+    top.stub(centre, y_base + 0.5, "vdd")
+    y_tap = y_base + PASS_N_W + 1.07  # substrate tap over the nfets, for latch-up
+    for x1, x2 in ((places[0][0] - 0.8, well_x - WELL_GAP), (width - well_x + WELL_GAP, width - places[0][0] + 0.8)):
+        tap_strip(sheet, x1, y_tap, x2, y_tap + TAP)
+        strap = x1 if x1 < centre else x2 - TAP
+        sheet.box("met1", strap, y_tap, strap + TAP, box[3])
+
+    # ring to the vss tracks at both ends of the channel
     ring(sheet, *box)
-    sheet.box("met1", mos_x - 0.8, box[1], mos_x - 0.8 + TAP, y_tap + TAP)
     for y in [track for net, track in top.tracks if net == "vss"]:
-        for x1, x2, via in ((box[0] + TAP, box[0] + TAP + 1.0, box[0] + TAP + 0.6), (x_end + 0.8, box[2] - TAP, x_end + 1.2)):
+        for x1, x2, via in ((left + TAP, left + TAP + 1.0, left + TAP + 0.6), (right - TAP - 1.0, right - TAP, right - TAP - 0.6)):
             sheet.box("met1", x1, y - TRACK / 2, x2, y + TRACK / 2)
             sheet.square("via1", via, y, 0.15)
-    top.x1, top.x2 = box[0] + TAP + 0.2, x_end + 1.5
     top.finish()
-    bottom.finish()
+    for bottom in bottoms:
+        bottom.finish()
     return sheet
 
 

@@ -6,8 +6,11 @@
 * allow, so the LO power burned in the resistors buys the most swing
 xri_p lo_p li_p vss sky130_fd_pr__res_high_po W=2 L=13.66
 xri_n lo_n li_n vss sky130_fd_pr__res_high_po W=2 L=13.66
-* one 31 fF across the pair acts as 62 fF to the differential ground on each side
-xci li_p li_n sky130_fd_pr__cap_mim_m3_1 W=3.94 L=3.94
+* 29 fF across the pair, 57 fF to the differential ground on each side: 8 % under the Q arm's
+* C, which cancels the I/Q phase that the overlapping quads add (tone bench at tt, ss_cold and
+* ss_hot on the schematic: 3.75, 4.61 and 2.85 degrees with a 4.1 um square, 0.32, 1.06 and
+* -0.42 degrees with 3.78 um)
+xci li_p li_n sky130_fd_pr__cap_mim_m3_1 W=3.78 L=3.78
 
 * Q ARM, CR HIGH-PASS
 * the same R and C as the I arm, so both arms carry the gates' load alike and stay in quadrature

@@ -38,7 +38,7 @@ clean:
 	rm -rf build
 
 # RECORDED RUNS, OUTSIDE CI
-.PHONY: sequence sweep-angle sweep-carrier step-check crossings blocker-mismatch picture model-records plots
+.PHONY: sequence sweep-angle sweep-carrier carrier-study step-check crossings blocker-mismatch picture model-records plots
 sequence: all
 	signoff sim signoff/demod.toml sequence --corner tt --samples 0 --out build/sequence
 
@@ -67,6 +67,11 @@ model-records: all
 	$(PYTHON) model/records.py tag --out $(RECORDS) $(foreach c,$(CORNERS),$(c)=$(RECORDS)/model/spec/model/$(c)/model_params.json)
 	$(PYTHON) model/records.py carrier --out $(RECORDS) $(foreach c,$(CORNERS),$(c)=$(RECORDS)/carrier/spec/carrier/$(c)/command.log)
 	$(PYTHON) model/records.py noise --out $(RECORDS) $(foreach c,$(CORNERS),$(c)=$(RECORDS)/model/spec/model/$(c)/model_params.json) $$(find $(RECORDS)/temperature -name model_params.json | sort | sed 's|^\(.*\)/\([^/]*\)/model_params.json$$|\2=&|')
+
+# the carrier model with the gate swing scaled 1.25 times, and then clipped 0.8 V above vb_lo
+carrier-study: all
+	signoff sim benches/records.toml carrier_scaled --corner $(subst $(space),$(comma),$(CORNERS)) --out $(RECORDS)/carrier_scaled
+	signoff sim benches/records.toml carrier_clipped --corner $(subst $(space),$(comma),$(CORNERS)) --out $(RECORDS)/carrier_clipped
 
 # datasheet plots from make model-records and make check, with a wake-up run of their own
 plots: all

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import math
 import os
 import sys
@@ -143,9 +144,27 @@ def worst_offset(network, dbm=-5):
     return level_figures(level_key(dbm), rows)[f"worst_phase_{level_key(dbm)}_deg"]
 
 
-def main():
+def reshape_gates(network, scale, clip_above, vb_lo):
+    """Every gate's swing about its mean times scale, then clipped at vb_lo + clip_above: the
+    analysis's what-if of a stronger LO and of flat-topped gates."""
+    for name, wave in network.gates.items():
+        mean = wave.mean()
+        wave = mean + scale * (wave - mean)
+        if clip_above is not None:
+            wave = np.minimum(wave, vb_lo + clip_above)
+        network.gates[name] = wave
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Carrier record on the model of the chain at the corner.")
+    parser.add_argument("--scale", type=float, default=1.0, help="gate swing about its mean times this")
+    parser.add_argument("--clip-above", type=float, help="clip the gates this far above vb_lo (V)")
+    arguments = parser.parse_args(argv)
     try:
-        network = network_of(bench.run_all(jobs()))
+        texts = bench.run_all(jobs())
+        network = network_of(texts)
+        if arguments.scale != 1.0 or arguments.clip_above is not None:
+            reshape_gates(network, arguments.scale, arguments.clip_above, chain.measured(texts["lo"], "vb_lo_v"))
         figures = record(network)
     except (bench.BenchError, chain.BenchError, model.ModelError) as error:
         print(f"carrier record: {error}", file=sys.stderr)

@@ -15,6 +15,7 @@ sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 
 import demod_model as model  # noqa: E402
 import carrier  # noqa: E402
+import carrier_record  # noqa: E402
 import records  # noqa: E402
 
 F_LO = 915e6
@@ -249,6 +250,17 @@ class CarrierModel(unittest.TestCase):
         half_i, half_q = model.Chain(params).tone(1.0, +1)
         self.assertAlmostEqual(model.db(out_i), model.db(half_i), delta=0.05)
         self.assertAlmostEqual(model.db(out_q), model.db(half_q), delta=0.05)
+
+    def test_reshaped_gates(self):
+        # sine gates of 0.5 V about 1 V: twice the swing, then clipped 0.6 V above a vb_lo of 0.9 V
+        _, network = ideal_carrier()
+        carrier_record.reshape_gates(network, 2.0, None, 0.9)
+        self.assertAlmostEqual(float(np.max(network.gates["li_p"])), 2.0, delta=0.01)
+        self.assertAlmostEqual(float(np.min(network.gates["lq_n"])), 0.0, delta=0.01)
+        carrier_record.reshape_gates(network, 1.0, 0.6, 0.9)
+        for wave in network.gates.values():
+            self.assertAlmostEqual(float(np.max(wave)), 1.5, places=9)
+            self.assertAlmostEqual(float(np.min(wave)), 0.0, delta=0.01)
 
     def test_linear_switches_see_no_carrier(self):
         # switches that are linear resistors in their terminals give no drop at any level

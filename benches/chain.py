@@ -21,9 +21,11 @@ QUOTED_ROOT = re.compile(r'"\$ROOT/([^"]+)"')
 CARRIER_EMF = {"5": 0.3557, "0": 0.6325}
 TONE_EMF = 6.325e-3
 TONE_VAV = 3.162e-3
+# dB by which the model's worst carrier phase must beat both alignments to get its own run
+WORST_PHASE_MARGIN = 0.05
 # nominal equivalent source voltage of each injection path, constants of the datasheet
-INJECTION_VINJ_I = 1.07e-3
-INJECTION_VINJ_Q = 1.75e-3
+INJECTION_VINJ_I = 1.13e-3
+INJECTION_VINJ_Q = 1.77e-3
 
 
 class BenchError(Exception):
@@ -121,7 +123,8 @@ def measure(subcommand):
 
 # BLOCKER
 def carrier_offset(texts):
-    """The carrier model's worst -5 dBm phase, in degrees from the alignment with I."""
+    """The carrier model's worst -5 dBm phase, in degrees from the alignment with I, its drop,
+    and the offset and drop of the worse alignment."""
     import bench as model_bench
     import carrier_record
     import demod_model
@@ -137,7 +140,7 @@ def blocker():
 
     deck = "benches/blocker.sp"
     base = {"v_rf": TONE_EMF, "f_rf": 917e6, "v_lo": 1.0, "f_lo": 915e6, "t_enable": 0.1e-6,
-            "t_test": 100e-6, "t_stop": 3.7e-6}
+            "t_test": 100e-6, "t_stop": 3.2e-6}
 
     # The I pair takes A cos(ph - theta) of the carrier's DC, the Q pair, whose LO leads
     # by 90 degrees, A sin(ph - theta); one short run at phase 0 gives theta. The carrier
@@ -154,15 +157,19 @@ def blocker():
     if math.hypot(dc_i, dc_q) < 1e-3:
         raise BenchError(f"carrier left no DC on the mix nodes ({dc_i}, {dc_q})")
     theta = math.degrees(math.atan2(-dc_q, dc_i))
-    offset = carrier_offset(texts)
+    offset, worst, aligned_offset, aligned = carrier_offset(texts)
     print(f"carrier_phase_i_deg = {theta:.3f}")
     print(f"worst_phase_offset_deg = {offset:.1f}")
+    print(f"model_drop_worst_db = {worst:.3f}")
+    print(f"model_drop_aligned_db = {aligned:.3f}")
+    # the worst phase gets a run of its own only where the model puts it above both alignments
+    if worst - aligned <= WORST_PHASE_MARGIN:
+        offset = aligned_offset
 
     # the reference and the five carrier runs are independent: one ngspice process each
     jobs = [("blk_ref", dict(base, v_car=0, ph_car=0))]
     cases = [(channel, level, emf, phase) for level, emf in CARRIER_EMF.items()
              for channel, phase in (("i", theta), ("q", theta + 90))]
-    # the worst phase gets a run of its own unless it is one of the two alignments
     if offset not in (0.0, 90.0):
         cases.insert(2, ("w", "5", CARRIER_EMF["5"], theta + offset))
     jobs += [(f"blk_{channel}{level}", dict(base, v_car=emf, ph_car=phase))
@@ -188,7 +195,7 @@ def blocker():
 def loopback():
     deck = "benches/loopback.sp"
     base = {"v_car": 0, "ph_car": 0, "f_rf": 917e6, "v_lo": 1.0, "f_lo": 915e6,
-            "t_enable": 0.1e-6, "t_stop": 3.7e-6}
+            "t_enable": 0.1e-6, "t_stop": 3.2e-6}
     # The external tone, and test_mode high before enable, so that the wake-up sequence keys
     # the paths in turn. The injection run ends after the first I window, which follows the
     # Q window that opens at ready (cycles 40 to 71 after the settle start, which comes about

@@ -459,6 +459,7 @@ def measure_loopback(folder):
         "error_i_db": error_i,
         "error_q_db": error_q,
         "channel_error_db": error_i if abs(error_i) >= abs(error_q) else error_q,
+        "channel_gain_min_db": min(db(loop_i, "lb_inj.dat bbi"), db(loop_q, "lb_inj.dat bbq")),
         "channels_solved": float(solved),
         "q_path_angle_deg": math.degrees(math.atan2(windows["keyq"][1], windows["keyq"][0])),
         "i_path_angle_deg": math.degrees(math.atan2(windows["keyi"][1], windows["keyi"][0])),

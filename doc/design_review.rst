@@ -61,8 +61,8 @@ fix that is in the design, and the run or test that covers it. No limit was ease
      - moderate
      - every synchronised test_mode edge reruns the settle sequence; key is 0 outside test mode
      - sequence bench (make sequence: key rate, key level outside test mode, ready after each
-       test_mode edge), a recorded run with no row; the self-checking sequencer bench (not built
-       yet)
+       test_mode edge), a recorded run with no row; the self-checking sequencer bench
+       (sequencer_bench) with test_mode edges both ways while ready
    * - DR9
      - the gate peak is highest at ss_cold, not at ff_hot
      - moderate
@@ -143,14 +143,14 @@ the baseband and bias were changed. Each keeps the tag of the line above that it
      - moderate
      - not fixed in this version. conv_gain holds 26.7 dB at its worst corner against 18 dB, and
        the model is to carry the loss
-     - conv_gain at every corner; model_gain (model, not built yet)
+     - conv_gain at every corner; model_gain at every corner (model bench)
    * - DR4-a
      - the OTA's input noise was 5.2 to 6.2 nV/rtHz against 3.0 to 3.55 in the plan
      - serious
      - folding sinks and top sources degenerated with kit resistors: 3.81, 2.90, 4.62 and
        4.75 nV/rtHz at tt, ss_cold, ss_hot and ff_hot (`make check`), with the supply at
        1.409 mA; the DSB estimate stays under 16 dB at every corner
-     - baseband bench: nf_dsb_estimate at every corner; noise_figure (model, not built yet)
+     - baseband bench: nf_dsb_estimate at every corner; noise_figure at every corner (model bench)
 
 Review of the changed baseband and bias
 ---------------------------------------
@@ -191,7 +191,7 @@ reason for none, and the run that covers it. Figures from runs name the command.
        loading is already in it. The estimate gives 12.3, 10.3, 14.0 and 13.9 dB at tt,
        ss_cold, ss_hot and ff_hot (`make check`), and a project row holds it under 16 dB. Noise of the other channel through the shared RF
        node is not in the estimate and is left to the model.
-     - baseband bench: nf_dsb_estimate at every corner; noise_figure (model, not built yet)
+     - baseband bench: nf_dsb_estimate at every corner; noise_figure at every corner (model bench)
    * - CR3
      - enable falls while the reader's LO and carrier run on; the output clamp drags the mix
        and RF nodes down through Cin while the gates still carry vb_lo plus the LO, which could
@@ -254,10 +254,9 @@ these. None changed the architecture. Figures from runs name the command.
        a fault that costs the I channel alone its gain moves the loopback gain by a few
        hundredths of a dB
      - serious
-     - none in the circuit yet. The I amplitude alone is no test, since the angle is within a
-       few degrees of 90 and mismatch moves it by about as much. The datasheet says that the
-       loopback does not test the I channel
-     - none
+     - fixed by the two-path injection (LR3 and LR4 below): a second path lands on the I
+       channel, rx_seq keys the paths in turn, and each channel's gain is judged on its own
+     - loopback_channel at every corner; the planted fault ota_i_bias_open
    * - MR3
      - the model's injection path reads about 0.2 dB higher than the transistors at ss_hot: in
        make check the transistor loopback read -0.07 dB there, under the model's 0.17 to 0.39 dB

@@ -135,13 +135,25 @@ def network_of(texts):
 
 
 def worst_offset(network, dbm=-5):
-    """Offset in degrees from the I alignment of the carrier phase with the worst drop."""
+    """Offset in degrees from the I alignment of the carrier phase with the worst drop, that
+    drop, and the offset and drop of the worse of the two alignments."""
     reference = network.tone(network.periodic_state(0.0, 0.0))
     state = None
     for level in LEVELS_DBM[:LEVELS_DBM.index(dbm) + 1]:
         state = network.periodic_state(emf_of(level), 0.0, state)
     _, rows = phase_sweep(network, reference, emf_of(dbm), state)
-    return level_figures(level_key(dbm), rows)[f"worst_phase_{level_key(dbm)}_deg"]
+    return worst_and_aligned(rows)
+
+
+def worst_and_aligned(rows):
+    """From phase-sweep rows: the offset (degrees) and drop of the worst phase, then those of the
+    worse of the two alignments."""
+    def drop(row):
+        return max(row[1], row[2])
+
+    worst = max(rows, key=drop)
+    aligned = max((rows[0], rows[PHASES // 2]), key=drop)
+    return math.degrees(worst[0]), drop(worst), math.degrees(aligned[0]), drop(aligned)
 
 
 def reshape_gates(network, scale, clip_above, vb_lo):

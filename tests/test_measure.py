@@ -410,6 +410,29 @@ class LoopbackTest(Folder):
                 figures = measure.measure_loopback(self.folder)
                 self.assertLess(figures[name], -40)
                 self.assertEqual(figures["channel_error_db"], figures[name])
+                self.assertLess(figures["channel_gain_min_db"], -30)
+
+    def test_weaker_channel_gain(self):
+        # loopback gains of 20 dB less 2 dB on one channel and 1 dB on the other, in both orders
+        for scales in ((10 ** (-2 / 20), 10 ** (-1 / 20)), (10 ** (-1 / 20), 10 ** (-2 / 20))):
+            with self.subTest(scales=scales):
+                self.write_loopback(10, 0.003, angles=(95, 12), scales=scales)
+                self.assertAlmostEqual(measure.measure_loopback(self.folder)["channel_gain_min_db"], 18, delta=0.01)
+
+    def test_dead_channel_with_its_external_gain(self):
+        # a channel dead in both runs tracks its own external gain, so only the gain catches it
+        self.write_loopback(10, 0.003, scales=(1.0, 1.0))
+        table = measure.read_table(self.folder, "lb_ext.dat", ("bbi", "bbq", "rst"))
+        columns = dict(table.columns)
+        columns["bbi"] = columns["bbi"] * 1e-3
+        write_dat(self.folder, "lb_ext.dat", table.time, columns)
+        table = measure.read_table(self.folder, "lb_inj.dat", ("bbi", "bbq", "rst", "keyi", "keyq"))
+        columns = dict(table.columns)
+        columns["bbi"] = 0.02 + (columns["bbi"] - 0.02) * 1e-3
+        write_dat(self.folder, "lb_inj.dat", table.time, columns)
+        figures = measure.measure_loopback(self.folder)
+        self.assertAlmostEqual(figures["error_i_db"], 0, delta=0.1)
+        self.assertLess(figures["channel_gain_min_db"], -30)
 
     def test_missing_key_fails(self):
         for column in ("keyi", "keyq"):

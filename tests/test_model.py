@@ -251,6 +251,20 @@ class CarrierModel(unittest.TestCase):
         self.assertAlmostEqual(model.db(out_i), model.db(half_i), delta=0.05)
         self.assertAlmostEqual(model.db(out_q), model.db(half_q), delta=0.05)
 
+    def test_worst_phase_and_alignment(self):
+        # eight rows over half a turn: (offset, drop I, drop Q, gate over channel)
+        offsets = [step * math.pi / 8 for step in range(8)]
+        for q_at_alignment in (0.4, 0.9):
+            rows = [(offset, 0.1, 0.1, 1.5) for offset in offsets]
+            rows[0] = (0.0, 0.6, 0.2, 1.5)
+            rows[4] = (offsets[4], 0.1, q_at_alignment, 1.5)
+            rows[1] = (offsets[1], 0.3, 1.2, 1.5)
+            offset, worst, aligned_offset, aligned = carrier_record.worst_and_aligned(rows)
+            self.assertAlmostEqual(offset, 22.5)
+            self.assertAlmostEqual(worst, 1.2)
+            self.assertAlmostEqual(aligned, max(0.6, q_at_alignment))
+            self.assertAlmostEqual(aligned_offset, 0.0 if q_at_alignment < 0.6 else 90.0)
+
     def test_reshaped_gates(self):
         # sine gates of 0.5 V about 1 V: twice the swing, then clipped 0.6 V above a vb_lo of 0.9 V
         _, network = ideal_carrier()

@@ -40,8 +40,8 @@ FIGURES = {
     "wakeup": ["wake_us", "bias_us", "ipd_ua"],
     "quad": ["ron_ohm"],
     "rccr": ["iq_phase_deg", "split_db"],
-    "inject": ["on_off_db"],
-    "loopback": ["error_db"],
+    "inject": ["on_off_db", "ron_ohm", "vcm_rf_v"],
+    "loopback": ["error_db", "channel_error_db", "channel_gain_min_db"],
 }
 
 NOTE = """\

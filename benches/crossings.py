@@ -11,9 +11,9 @@ from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import chain
+import runner
 
-ROOT = chain.ROOT
+ROOT = runner.ROOT
 WORK = ROOT / "build" / "crossings"
 TABLE = ROOT / "build" / "crossings.md"
 CONFIGS = ["signoff/demod.toml", "signoff/quad.toml", "signoff/rccr.toml", "signoff/inject.toml"]
@@ -86,7 +86,7 @@ def limits(configs):
 
 # MODELS, CELLS AND START-UP FILE
 def header(name, crossing):
-    kit = Path(chain.environment("PDK_ROOT")) / "sky130A" / "libs.tech" / "combined"
+    kit = Path(runner.environment("PDK_ROOT")) / "sky130A" / "libs.tech" / "combined"
     process, res, cap = crossing.process, crossing.res, crossing.cap
     rescap = kit / "rescap" / f"res_{res}__cap_{cap}"
     lines = [f"* {name}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
@@ -146,12 +146,12 @@ def plain(bench, folder, library, netlist):
     # because the netlist already defines them.
     schematics = {library["schematic"].format(cell=cell) for cell in library["cells"]}
     lines = [line for line in (ROOT / bench["deck"]).read_text().splitlines()
-             if not ((match := chain.INCLUDE.match(line)) and match.group(1) in schematics)]
+             if not ((match := runner.INCLUDE.match(line)) and match.group(1) in schematics)]
     source = folder / "source.sp"
     source.write_text("\n".join(lines) + "\n")
 
     os.environ.update(SIGNOFF_DIR=str(folder), SIGNOFF_NETLIST=str(netlist))
-    text = chain.run(source, bench["name"], {}, waveform=False)
+    text = runner.run(source, bench["name"], {}, waveform=False)
     if "post" in bench:
         command = shlex.split(bench["post"]) + ["--dir", str(folder)]
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -184,8 +184,8 @@ def simulate(name, bench, run):
         for log in sorted(folder.glob("*.log")):
             if found := SPICE_ERROR.search(log.read_text()):
                 raise Failed(f"{log}: {found.group(0).strip()}")
-        return {figure: chain.measured(text, figure) for figure in FIGURES[bench]}
-    except (chain.BenchError, Failed, OSError) as error:
+        return {figure: runner.measured(text, figure) for figure in FIGURES[bench]}
+    except (runner.BenchError, Failed, OSError) as error:
         return f"{name} {bench}: {error}"
 
 
@@ -252,7 +252,7 @@ def main(argv):
         netlists = {path: netlist(path, config["library"], subcircuits)
                     for path, config in configs.items()}
         headers = {name: header(name, CROSSINGS[name]) for name in names}
-    except (chain.BenchError, Failed, OSError) as error:
+    except (runner.BenchError, Failed, OSError) as error:
         print(f"crossings.py: {error}", file=sys.stderr)
         return 1
     environment = dict(os.environ)
@@ -260,7 +260,7 @@ def main(argv):
     # RUNS
     # The command benches (the loopback's two ngspice runs) go in a thread of their own while
     # the decks run one at a time here, which keeps the run to three cores. Only this thread
-    # changes os.environ, which chain.run reads; the commands get their own copy.
+    # changes os.environ, which runner.run reads; the commands get their own copy.
     commands = [bench for bench in FIGURES if "command" in benches[bench][0]]
 
     def command_run(name, bench, folder):

@@ -2,7 +2,6 @@
 import math
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 # one thread for the linear algebra, beside the simulations of the other corners
@@ -13,8 +12,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
 
-import chain  # noqa: E402
 import measure  # noqa: E402
+import runner  # noqa: E402
 import demod_model as model  # noqa: E402
 
 F_LO = 915e6
@@ -34,7 +33,7 @@ class BenchError(Exception):
 
 
 def folder():
-    return Path(chain.environment("SIGNOFF_DIR"))
+    return Path(runner.environment("SIGNOFF_DIR"))
 
 
 def read_rows(name, width):
@@ -143,14 +142,6 @@ def block_jobs():
     }
 
 
-def run_all(jobs):
-    """Each job its own ngspice process, all at once; their logs by run name."""
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = {name: pool.submit(chain.run, deck, name, params, False)
-                   for name, (deck, params) in jobs.items()}
-        return {name: future.result() for name, future in futures.items()}
-
-
 def parameters(texts):
     gates, injection = lo_parameters()
     h_if = read_rows("baseband_h.dat", 3)
@@ -160,18 +151,18 @@ def parameters(texts):
         "f_lo": F_LO,
         "f_if": F_IF,
         "harmonics": HARMONICS,
-        "temp_c": float(chain.environment("SIGNOFF_TEMP")),
+        "temp_c": float(runner.environment("SIGNOFF_TEMP")),
         "frequencies": model.grid(F_LO, F_IF, HARMONICS).tolist(),
         "frontend": {"voc": [model.pair(v) for v in on_grid("frontend_voc.dat")],
                      "zth": [model.pair(v) for v in on_grid("frontend_zth.dat")]},
         "baseband": {"y_half": [model.pair(2 * v) for v in on_grid("baseband_y.dat")],
                      "h_if": model.pair(complex(h_if[0, 1], h_if[0, 2])),
-                     "noise_v_rthz": chain.measured(texts["baseband"], "bb_noise_nv") * 1e-9},
+                     "noise_v_rthz": runner.measured(texts["baseband"], "bb_noise_nv") * 1e-9},
         "switch": switch_table(),
         "gates": gates,
         "injection": {f"i_half_{path}": model.pair(current) for path, current in injection.items()},
-        "vcm_rf": chain.measured(texts["lo"], "vcm_rf_v"),
-        "vb_lo": chain.measured(texts["lo"], "vb_lo_v"),
+        "vcm_rf": runner.measured(texts["lo"], "vcm_rf_v"),
+        "vb_lo": runner.measured(texts["lo"], "vb_lo_v"),
     }
 
 
@@ -188,8 +179,8 @@ def figures(params, transistor):
     nf_q, parts_q = model.noise_figure(network, "q", kelvin)
 
     phases = np.random.default_rng(PHASE_SEED).uniform(0, 2 * math.pi, PHASE_SAMPLES)
-    errors = model.loopback_errors(network, chain.INJECTION_VINJ_Q, phases)
-    error_i, error_q = model.channel_errors(network, chain.INJECTION_VINJ_I, chain.INJECTION_VINJ_Q)
+    errors = model.loopback_errors(network, runner.INJECTION_VINJ_Q, phases)
+    error_i, error_q = model.channel_errors(network, runner.INJECTION_VINJ_I, runner.INJECTION_VINJ_Q)
     return {
         "gain_i_db": gain_i,
         "gain_q_db": gain_q,
@@ -213,14 +204,14 @@ def figures(params, transistor):
 
 def main():
     try:
-        texts = run_all(dict(block_jobs(), tone=("benches/tone.sp", {})))
+        texts = runner.run_all(dict(block_jobs(), tone=("benches/tone.sp", {})))
         data = parameters(texts)
         path = folder() / PARAMS_FILE
         model.save_params(path, data)
         params = model.load_params(path)
         transistor = measure.measure_tone(folder())
         values = figures(params, transistor)
-    except (BenchError, chain.BenchError, measure.MeasureError, model.ModelError) as error:
+    except (BenchError, runner.BenchError, measure.MeasureError, model.ModelError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     print("nf_dsb_db is an estimate from .noise of the baseband and the switch conductance, "

@@ -14,8 +14,8 @@ sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
 
 import bench  # noqa: E402
 import carrier  # noqa: E402
-import chain  # noqa: E402
 import demod_model as model  # noqa: E402
+import runner  # noqa: E402
 
 LEVELS_DBM = (-20, -15, -10, -5, 0, 5)
 PHASES = 8
@@ -173,12 +173,12 @@ def main(argv=None):
     parser.add_argument("--clip-above", type=float, help="clip the gates this far above vb_lo (V)")
     arguments = parser.parse_args(argv)
     try:
-        texts = bench.run_all(jobs())
+        texts = runner.run_all(jobs())
         network = network_of(texts)
         if arguments.scale != 1.0 or arguments.clip_above is not None:
-            reshape_gates(network, arguments.scale, arguments.clip_above, chain.measured(texts["lo"], "vb_lo_v"))
+            reshape_gates(network, arguments.scale, arguments.clip_above, runner.measured(texts["lo"], "vb_lo_v"))
         figures = record(network)
-    except (bench.BenchError, chain.BenchError, model.ModelError) as error:
+    except (bench.BenchError, runner.BenchError, model.ModelError) as error:
         print(f"carrier record: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

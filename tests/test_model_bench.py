@@ -1,5 +1,6 @@
 import math
 import os
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -13,6 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 
 import bench  # noqa: E402
+import carrier_record  # noqa: E402
+import chain  # noqa: E402
+import runner  # noqa: E402
 
 
 class Files(unittest.TestCase):
@@ -108,6 +112,28 @@ class Files(unittest.TestCase):
         (self.folder / "empty.dat").write_text("\n")
         with self.assertRaises(bench.BenchError):
             bench.read_rows("empty.dat", 3)
+
+
+class Runner(unittest.TestCase):
+    def test_one_runner_on_both_sides(self):
+        self.assertIs(chain.BenchError, runner.BenchError)
+        self.assertIs(chain.run, runner.run)
+        self.assertIs(bench.runner, runner)
+        self.assertIs(carrier_record.runner, runner)
+
+    def test_chain_script_without_run_folder_fails(self):
+        # run as a script, chain.py imports the model by itself
+        environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+        for name in ("blocker", "loopback"):
+            with self.subTest(bench=name):
+                result = subprocess.run([sys.executable, str(ROOT / "benches" / "chain.py"), name],
+                                        capture_output=True, text=True, env=environment, cwd=ROOT)
+                self.assertEqual(result.returncode, 1)
+                self.assertEqual(result.stdout, "")
+                self.assertIn("$SIGNOFF_DIR is not set", result.stderr)
+        result = subprocess.run([sys.executable, str(ROOT / "benches" / "chain.py"), "tone"],
+                                capture_output=True, text=True, env=environment, cwd=ROOT)
+        self.assertEqual(result.returncode, 2)
 
 
 if __name__ == "__main__":

@@ -24,8 +24,6 @@ from runner import (INJECTION_VINJ_I, INJECTION_VINJ_Q, BenchError, environment,
 CARRIER_EMF = {"5": 0.3557, "0": 0.6325}
 TONE_EMF = 6.325e-3
 TONE_VAV = 3.162e-3
-# dB by which the model's worst carrier phase must beat both alignments to get its own run
-WORST_PHASE_MARGIN = 0.05
 
 
 def measure(subcommand):
@@ -35,11 +33,10 @@ def measure(subcommand):
 
 
 # BLOCKER
-def carrier_offset(texts):
-    """The carrier model's worst -5 dBm phase, in degrees from the alignment with I, its drop,
-    and the offset and drop of the worse alignment."""
+def carrier_phases(texts):
+    """The carrier model's choice of -5 dBm phases, as offsets from the alignment with I."""
     try:
-        return carrier_record.worst_offset(carrier_record.network_of(texts))
+        return carrier_record.carrier_phases(carrier_record.network_of(texts))
     except (model_bench.BenchError, demod_model.ModelError) as error:
         raise BenchError(f"carrier model: {error}") from None
 
@@ -51,7 +48,7 @@ def blocker():
 
     # The I pair takes A cos(ph - theta) of the carrier's DC, the Q pair, whose LO leads
     # by 90 degrees, A sin(ph - theta); one short run at phase 0 gives theta. The carrier
-    # model's block runs go beside it and give the worst phase as an offset from theta.
+    # model's block runs go beside it and give the phases to run as offsets from theta.
     align = ("blk_align", dict(base, v_rf=0, v_car=CARRIER_EMF["5"], ph_car=0, t_stop=1.2e-6))
     model_jobs = carrier_record.jobs()
     with ThreadPoolExecutor(max_workers=len(model_jobs) + 1) as pool:
@@ -64,21 +61,21 @@ def blocker():
     if math.hypot(dc_i, dc_q) < 1e-3:
         raise BenchError(f"carrier left no DC on the mix nodes ({dc_i}, {dc_q})")
     theta = math.degrees(math.atan2(-dc_q, dc_i))
-    offset, worst, aligned_offset, aligned = carrier_offset(texts)
+    phases = carrier_phases(texts)
     print(f"carrier_phase_i_deg = {theta:.3f}")
-    print(f"worst_phase_offset_deg = {offset:.1f}")
-    print(f"model_drop_worst_db = {worst:.3f}")
-    print(f"model_drop_aligned_db = {aligned:.3f}")
-    # the worst phase gets a run of its own only where the model puts it above both alignments
-    if worst - aligned <= WORST_PHASE_MARGIN:
-        offset = aligned_offset
+    print(f"worst_phase_offset_deg = {phases.worst.offset_deg:.1f}")
+    print(f"model_drop_worst_db = {phases.worst.drop_db:.3f}")
+    print(f"model_drop_aligned_db = {phases.aligned.drop_db:.3f}")
+    print(f"model_drop_w5_db = {phases.unaligned.drop_db:.3f}")
 
-    # the reference and the five carrier runs are independent: one ngspice process each
+    # The -5 dBm carrier at both alignments and at the model's worst phase off them, so that
+    # the three runs hold the model's worst phase. The reference and the five carrier runs are
+    # independent: one ngspice process each.
+    offset = phases.unaligned.offset_deg
     jobs = [("blk_ref", dict(base, v_car=0, ph_car=0))]
-    cases = [(channel, level, emf, phase) for level, emf in CARRIER_EMF.items()
-             for channel, phase in (("i", theta), ("q", theta + 90))]
-    if offset not in (0.0, 90.0):
-        cases.insert(2, ("w", "5", CARRIER_EMF["5"], theta + offset))
+    cases = [("i", "5", CARRIER_EMF["5"], theta), ("q", "5", CARRIER_EMF["5"], theta + 90),
+             ("w", "5", CARRIER_EMF["5"], theta + offset),
+             ("i", "0", CARRIER_EMF["0"], theta), ("q", "0", CARRIER_EMF["0"], theta + 90)]
     jobs += [(f"blk_{channel}{level}", dict(base, v_car=emf, ph_car=phase))
              for channel, level, emf, phase in cases]
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
@@ -94,7 +91,7 @@ def blocker():
     # under the carrier's DC ramps the output by about 13 kV/s more.
     write_par("blocker.par", {"vav": TONE_VAV, "fif": 2e6, "flo": 915e6,
                               "vdd": float(environment("SIGNOFF_VDD")), "slope_max": 3e4,
-                              "worst_offset_deg": offset})
+                              "w5_offset_deg": offset})
     measure("blocker")
 
 

@@ -264,7 +264,7 @@ def measure_tone(folder):
 # BLOCKER
 GATE_COLUMNS = ("lip", "lin", "lqp", "lqn", "rfp", "rfn", "mip", "min", "mqp", "mqn")
 BLOCKER_COLUMNS = ("bbi", "bbq", "rst", "vblo", "vcm", "sumi", "sumq") + GATE_COLUMNS
-# the -5 dBm carrier aligned with I, with Q and at the model's worst phase, then 0 dBm
+# the -5 dBm carrier aligned with I, with Q and at the model's worst phase off them, then 0 dBm
 CARRIER_RUNS = ("i5", "q5", "w5", "i0", "q0")
 # gate and the two terminals of each switch, as in mixer_quad
 SWITCHES = tuple((gate + "p", "rfp", mix + "p") for gate, mix in (("li", "mi"), ("lq", "mq"))) + \
@@ -342,25 +342,18 @@ def blocker_run(table, params, carrier):
 
 
 def blocker_runs(folder, params):
-    """The reference and the carrier runs. The worst phase has its own run unless it is one of
-    the two alignments, whose run then stands for it."""
-    offset = params["worst_offset_deg"]
-    aligned = {0.0: "i5", 90.0: "q5"}.get(offset)
-    if offset >= 180:
-        raise MeasureError(f"worst_offset_deg = {offset} lies outside half a turn")
+    """The reference and the carrier runs, each from its own waveform file."""
+    offset = params["w5_offset_deg"]
+    if offset >= 180 or offset == 90:
+        raise MeasureError(f"w5_offset_deg = {offset:g} is not a phase between the alignments")
     reference = blocker_run(read_table(folder, "blk_ref.dat", BLOCKER_COLUMNS), params, carrier=False)
-    runs = {
-        name: blocker_run(read_table(folder, f"blk_{name}.dat", BLOCKER_COLUMNS), params, carrier=True)
-        for name in CARRIER_RUNS if not (name == "w5" and aligned)
-    }
-    if aligned:
-        runs["w5"] = runs[aligned]
+    runs = {name: blocker_run(read_table(folder, f"blk_{name}.dat", BLOCKER_COLUMNS), params, carrier=True)
+            for name in CARRIER_RUNS}
     return reference, runs
 
 
 def measure_blocker(folder):
-    params = read_params(folder, "blocker.par", ("vav", "fif", "flo", "vdd", "slope_max", "worst_offset_deg"),
-                         non_negative=("worst_offset_deg",))
+    params = read_params(folder, "blocker.par", ("vav", "fif", "flo", "vdd", "slope_max", "w5_offset_deg"))
     reference, runs = blocker_runs(folder, params)
 
     drops = {
@@ -382,7 +375,7 @@ def measure_blocker(folder):
         "ripple_0dbm_mv": 1e3 * max(runs["i0"].ripple, runs["q0"].ripple),
         "settle_us": 1e6 * max(run.settle for run in runs.values()),
         "slope_max": params["slope_max"],
-        "worst_offset_deg": params["worst_offset_deg"],
+        "w5_offset_deg": params["w5_offset_deg"],
     }
 
 

@@ -3,6 +3,7 @@ import argparse
 import math
 import os
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -20,6 +21,9 @@ import runner  # noqa: E402
 LEVELS_DBM = (-20, -15, -10, -5, 0, 5)
 PHASES = 8
 TABLE = {"vg_stop": 2.2, "vg_step": 0.05, "v_start": -0.6, "v_stop": 2.0, "v_step": 0.02}
+
+PhaseChoice = namedtuple("PhaseChoice", "offset_deg drop_db")
+CarrierPhases = namedtuple("CarrierPhases", "worst aligned unaligned")
 
 
 def level_key(dbm):
@@ -134,26 +138,34 @@ def network_of(texts):
     return carrier.Carrier(model.parse_params(data), ports(), table(), data["vcm_rf"])
 
 
-def worst_offset(network, dbm=-5):
-    """Offset in degrees from the I alignment of the carrier phase with the worst drop, that
-    drop, and the offset and drop of the worse of the two alignments."""
+def carrier_phases(network, dbm=-5):
+    """The phase choice of the blocker bench at a carrier level, from a phase sweep of the model."""
     reference = network.tone(network.periodic_state(0.0, 0.0))
     state = None
     for level in LEVELS_DBM[:LEVELS_DBM.index(dbm) + 1]:
         state = network.periodic_state(emf_of(level), 0.0, state)
     _, rows = phase_sweep(network, reference, emf_of(dbm), state)
-    return worst_and_aligned(rows)
+    return choose_phases(rows)
 
 
-def worst_and_aligned(rows):
-    """From phase-sweep rows: the offset (degrees) and drop of the worst phase, then those of the
-    worse of the two alignments."""
+def choose_phases(rows):
+    """From phase-sweep rows, the offset in degrees from the I alignment and the worse channel's
+    drop of the worst phase, of the worse of the two alignments, and of the worst phase off the
+    alignments. The blocker bench runs both alignments and the last, which together hold the
+    worst phase wherever it lies."""
+    if len(rows) != PHASES:
+        raise model.ModelError(f"the phase sweep has {len(rows)} rows, {PHASES} expected")
+
     def drop(row):
         return max(row[1], row[2])
 
-    worst = max(rows, key=drop)
-    aligned = max((rows[0], rows[PHASES // 2]), key=drop)
-    return math.degrees(worst[0]), drop(worst), math.degrees(aligned[0]), drop(aligned)
+    def chosen(row):
+        return PhaseChoice(math.degrees(row[0]), drop(row))
+
+    alignments = (rows[0], rows[PHASES // 2])
+    unaligned = [row for index, row in enumerate(rows) if index not in (0, PHASES // 2)]
+    return CarrierPhases(chosen(max(rows, key=drop)), chosen(max(alignments, key=drop)),
+                         chosen(max(unaligned, key=drop)))
 
 
 def reshape_gates(network, scale, clip_above, vb_lo):

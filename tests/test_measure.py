@@ -216,7 +216,7 @@ class BlockerTest(Folder):
                 columns[terminal] = np.full_like(time, 0.15 if low == (run, terminal) else 0.45)
             write_dat(self.folder, f"blk_{run}.dat", time, columns)
         write_par(self.folder, "blocker.par", vav=3.16e-3, fif=FIF, flo=FLO, vdd=VDD, slope_max=SLOPE_MAX,
-                  worst_offset_deg=self.offset)
+                  w5_offset_deg=self.offset)
 
     def test_worst_drop_in_both_orders(self):
         cases = (
@@ -263,33 +263,41 @@ class BlockerTest(Folder):
         with self.assertRaises(measure.MeasureError):
             measure.measure_blocker(self.folder)
 
-    def test_worst_phase_at_an_alignment(self):
-        # the alignment's run stands for the worst phase, and no run of its own is read
-        drops = {"i5": (0.7, 0.2), "q5": (0.1, 0.4), "w5": (1.5, 1.5)}
-        for offset, worst in ((0.0, 0.7), (90.0, 0.4)):
+    def test_every_carrier_run_needs_its_file(self):
+        # no run stands for another, the model's worst phase off the alignments included
+        for run in ("ref", "i5", "q5", "w5", "i0", "q0"):
+            with self.subTest(run=run):
+                self.write_blocker({})
+                (self.folder / f"blk_{run}.dat").unlink()
+                with self.assertRaises(measure.MeasureError):
+                    measure.measure_blocker(self.folder)
+        result = run_script("blocker", self.folder)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+        self.assertIn("blk_q0.dat", result.stderr)
+
+    def test_w5_offset_between_the_alignments(self):
+        for offset in (22.5, 157.5):
             with self.subTest(offset=offset):
                 self.offset = offset
-                self.write_blocker(drops)
-                (self.folder / "blk_w5.dat").unlink()
-                figures = measure.measure_blocker(self.folder)
-                self.assertAlmostEqual(figures["drop_w5_db"], worst, delta=0.005)
-                self.assertAlmostEqual(figures["drop_db"], 0.7, delta=0.005)
-
-    def test_worst_phase_off_the_alignments_needs_its_run(self):
-        self.write_blocker({})
-        (self.folder / "blk_w5.dat").unlink()
-        with self.assertRaises(measure.MeasureError):
-            measure.measure_blocker(self.folder)
-        self.offset = 200.0
-        self.write_blocker({})
-        with self.assertRaises(measure.MeasureError):
-            measure.measure_blocker(self.folder)
+                self.write_blocker({})
+                self.assertEqual(measure.measure_blocker(self.folder)["w5_offset_deg"], offset)
+        for offset in (0.0, 90.0, 180.0, 200.0, -22.5):
+            with self.subTest(offset=offset):
+                self.offset = offset
+                self.write_blocker({})
+                with self.assertRaises(measure.MeasureError):
+                    measure.measure_blocker(self.folder)
 
     def test_ripple_of_each_carrier_level(self):
         self.write_blocker({}, ripples={"i5": 0.005, "q5": 0.008, "i0": 0.03, "q0": 0.02})
         figures = measure.measure_blocker(self.folder)
         self.assertAlmostEqual(figures["ripple_mv"], 8, delta=0.15)
         self.assertAlmostEqual(figures["ripple_0dbm_mv"], 30, delta=0.5)
+        for ripples in ({"i5": 0.005, "w5": 0.012}, {"i5": 0.012, "w5": 0.005}):
+            with self.subTest(ripples=ripples):
+                self.write_blocker({}, ripples=ripples)
+                self.assertAlmostEqual(measure.measure_blocker(self.folder)["ripple_mv"], 12, delta=0.2)
 
     def test_window_waits_for_bias_settling(self):
         # Within 1 mV at 0.5 + 0.3 ln(10) us; the gain is halved until 1.15 us

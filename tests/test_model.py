@@ -251,19 +251,45 @@ class CarrierModel(unittest.TestCase):
         self.assertAlmostEqual(model.db(out_i), model.db(half_i), delta=0.05)
         self.assertAlmostEqual(model.db(out_q), model.db(half_q), delta=0.05)
 
-    def test_worst_phase_and_alignment(self):
-        # eight rows over half a turn: (offset, drop I, drop Q, gate over channel)
-        offsets = [step * math.pi / 8 for step in range(8)]
-        for q_at_alignment in (0.4, 0.9):
-            rows = [(offset, 0.1, 0.1, 1.5) for offset in offsets]
-            rows[0] = (0.0, 0.6, 0.2, 1.5)
-            rows[4] = (offsets[4], 0.1, q_at_alignment, 1.5)
-            rows[1] = (offsets[1], 0.3, 1.2, 1.5)
-            offset, worst, aligned_offset, aligned = carrier_record.worst_and_aligned(rows)
-            self.assertAlmostEqual(offset, 22.5)
-            self.assertAlmostEqual(worst, 1.2)
-            self.assertAlmostEqual(aligned, max(0.6, q_at_alignment))
-            self.assertAlmostEqual(aligned_offset, 0.0 if q_at_alignment < 0.6 else 90.0)
+    def sweep_rows(self, drops):
+        # eight rows over half a turn: (offset, drop I, drop Q, gate over channel), with the
+        # given (drop I, drop Q) at some steps and 0.1 dB elsewhere
+        return [(step * math.pi / 8, *drops.get(step, (0.1, 0.1)), 1.5) for step in range(8)]
+
+    def test_worst_phase_off_the_alignments(self):
+        # unequal drops off the alignments, the worst first and last of them, in either channel
+        for drops, worst_offset, worst in (({1: (0.3, 1.2), 7: (0.9, 0.2)}, 22.5, 1.2),
+                                           ({1: (0.9, 0.2), 7: (0.3, 1.2)}, 157.5, 1.2),
+                                           ({2: (1.1, 0.2), 6: (0.2, 0.7)}, 45.0, 1.1),
+                                           ({2: (0.2, 0.7), 6: (1.1, 0.2)}, 135.0, 1.1)):
+            with self.subTest(drops=drops):
+                drops.update({0: (0.6, 0.2), 4: (0.1, 0.4)})
+                phases = carrier_record.choose_phases(self.sweep_rows(drops))
+                self.assertAlmostEqual(phases.worst.offset_deg, worst_offset)
+                self.assertAlmostEqual(phases.worst.drop_db, worst)
+                self.assertEqual(phases.unaligned, phases.worst)
+                self.assertAlmostEqual(phases.aligned.offset_deg, 0.0)
+                self.assertAlmostEqual(phases.aligned.drop_db, 0.6)
+
+    def test_worst_phase_at_an_alignment(self):
+        # the third run goes to the worst phase off the alignments all the same
+        for aligned, aligned_offset in (({0: (1.4, 0.2), 4: (0.1, 0.5)}, 0.0),
+                                        ({0: (0.5, 0.2), 4: (0.1, 1.4)}, 90.0)):
+            for drops, offset, drop in (({3: (0.8, 0.2), 5: (0.3, 0.6)}, 67.5, 0.8),
+                                        ({3: (0.3, 0.6), 5: (0.8, 0.2)}, 112.5, 0.8)):
+                with self.subTest(aligned=aligned, drops=drops):
+                    phases = carrier_record.choose_phases(self.sweep_rows(aligned | drops))
+                    self.assertAlmostEqual(phases.worst.offset_deg, aligned_offset)
+                    self.assertAlmostEqual(phases.worst.drop_db, 1.4)
+                    self.assertEqual(phases.aligned, phases.worst)
+                    self.assertAlmostEqual(phases.unaligned.offset_deg, offset)
+                    self.assertAlmostEqual(phases.unaligned.drop_db, drop)
+
+    def test_short_phase_sweep_fails(self):
+        rows = self.sweep_rows({})
+        for short in (rows[:-1], rows[:5], []):
+            with self.subTest(rows=len(short)), self.assertRaises(model.ModelError):
+                carrier_record.choose_phases(short)
 
     def test_reshaped_gates(self):
         # sine gates of 0.5 V about 1 V: twice the swing, then clipped 0.6 V above a vb_lo of 0.9 V

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import cmath
 import math
 import os
 import sys
@@ -20,6 +21,7 @@ WAKE_TOLERANCE = 10e-3
 WAKE_FINAL_SPAN = 0.2e-6
 IDD_SPAN = 0.5e-6
 LOOPBACK_HARMONICS = 31
+IMAGE_FLOOR_DB = -200
 
 
 class MeasureError(Exception):
@@ -184,6 +186,19 @@ def wrap_degrees(angle):
     return 180 - (180 - angle) % 360
 
 
+def quadrature_components(phasor_i, phasor_q):
+    """Wanted and image amplitudes of I + jQ, with Q lagging I by 90 degrees in an ideal pair."""
+    return abs(phasor_i + 1j * phasor_q) / 2, abs(phasor_i - 1j * phasor_q) / 2
+
+
+def quadrature_db(phasor_i, phasor_q, vav, label):
+    """Wanted and image gains over vav. A perfect pair has no image at all, so the image is held
+    at IMAGE_FLOOR_DB rather than failing; a missing wanted component still fails."""
+    wanted, image = quadrature_components(phasor_i, phasor_q)
+    image_db = 20 * math.log10(image / vav) if image > 0 else IMAGE_FLOOR_DB
+    return db(wanted / vav, f"{label} wanted"), max(image_db, IMAGE_FLOOR_DB)
+
+
 # TONE FIT
 @dataclass
 class Tone:
@@ -193,6 +208,10 @@ class Tone:
     slope: float
     start: float
     stop: float
+
+    @property
+    def phasor(self):
+        return self.amplitude * cmath.exp(1j * self.phase)
 
 
 def fit_tone(time, signal, frequency, start, label, harmonics=1, periods=None):
@@ -281,6 +300,8 @@ class BlockerRun:
     settle: float
     ripple: float
     gate_over_channel: float
+    wanted: float
+    image: float
 
 
 def gate_over_channel(table, start, stop):
@@ -338,6 +359,7 @@ def blocker_run(table, params, carrier):
         settle,
         ripple,
         gate_over_channel(table, tone_i.start, tone_i.stop),
+        *quadrature_db(tone_i.phasor, tone_q.phasor, params["vav"], table.name),
     )
 
 
@@ -360,6 +382,10 @@ def measure_blocker(folder):
         name: max(reference.gain_i - run.gain_i, reference.gain_q - run.gain_q) for name, run in runs.items()
     }
     minus_5 = ("i5", "q5", "w5")
+    components = {}
+    for name, run in {"ref": reference, **runs}.items():
+        components[f"wanted_{name}_db"] = run.wanted
+        components[f"image_{name}_db"] = run.image
     return {
         "drop_db": max(drops[name] for name in minus_5),
         "drop_0dbm_db": max(drops["i0"], drops["q0"]),
@@ -376,6 +402,8 @@ def measure_blocker(folder):
         "settle_us": 1e6 * max(run.settle for run in runs.values()),
         "slope_max": params["slope_max"],
         "w5_offset_deg": params["w5_offset_deg"],
+        "wanted_drop_db": max(reference.wanted - runs[name].wanted for name in minus_5),
+        **components,
     }
 
 

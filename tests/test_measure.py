@@ -167,6 +167,62 @@ class ToneTest(Folder):
         self.assertAlmostEqual(float(figures["phase_error_deg"]), 3, delta=0.05)
 
 
+# QUADRATURE COMPONENTS
+def phasor(amplitude, degrees):
+    return amplitude * np.exp(1j * math.radians(degrees))
+
+
+class QuadratureTest(unittest.TestCase):
+    def test_ideal_pair(self):
+        wanted, image = measure.quadrature_components(phasor(0.3, 40), phasor(0.3, -50))
+        self.assertAlmostEqual(wanted, 0.3, places=12)
+        self.assertLess(image, 1e-12)
+
+    def test_flipped_q_swaps_wanted_and_image(self):
+        wanted, image = measure.quadrature_components(phasor(0.3, 40), -phasor(0.3, -50))
+        self.assertLess(wanted, 1e-12)
+        self.assertAlmostEqual(image, 0.3, places=12)
+
+    def test_unequal_channels_in_both_orders(self):
+        # A and A/2 in quadrature: 3A/4 wanted, A/4 image, whichever channel is the weaker
+        for amplitude_i, amplitude_q in ((0.2, 0.1), (0.1, 0.2)):
+            with self.subTest(i=amplitude_i, q=amplitude_q):
+                wanted, image = measure.quadrature_components(phasor(amplitude_i, 10), phasor(amplitude_q, -80))
+                self.assertAlmostEqual(wanted, 0.15, places=12)
+                self.assertAlmostEqual(image, 0.05, places=12)
+
+    def test_phase_error_of_either_sign(self):
+        # Q 80 or 100 degrees behind I: cos 5 deg of A wanted, sin 5 deg of A image
+        for lag in (80, 100):
+            with self.subTest(lag=lag):
+                wanted, image = measure.quadrature_components(phasor(1.0, 0), phasor(1.0, -lag))
+                self.assertAlmostEqual(wanted, math.cos(math.radians(5)), places=12)
+                self.assertAlmostEqual(image, math.sin(math.radians(5)), places=12)
+
+    def test_gains_over_vav(self):
+        # A over vav of A/10 is 20 dB; half of it is 6.02 dB lower
+        wanted, image = measure.quadrature_db(0.2 + 0j, 0.1 * -1j, 0.02, "test")
+        self.assertAlmostEqual(wanted, 20 * math.log10(7.5), places=9)
+        self.assertAlmostEqual(image, 20 * math.log10(2.5), places=9)
+        full, _ = measure.quadrature_db(0.2 + 0j, 0.2 * -1j, 0.02, "test")
+        half, _ = measure.quadrature_db(0.1 + 0j, 0.1 * -1j, 0.02, "test")
+        self.assertAlmostEqual(full, 20, places=9)
+        self.assertAlmostEqual(full - half, 20 * math.log10(2), places=9)
+
+    def test_image_of_exactly_zero_is_held_at_the_floor(self):
+        self.assertEqual(measure.quadrature_components(1 + 0j, -1j)[1], 0)
+        wanted, image = measure.quadrature_db(1 + 0j, -1j, 0.01, "test")
+        self.assertAlmostEqual(wanted, 40, places=9)
+        self.assertEqual(image, measure.IMAGE_FLOOR_DB)
+        _, tiny = measure.quadrature_db(1 + 0j, -1j * (1 + 1e-15), 0.01, "test")
+        self.assertEqual(tiny, measure.IMAGE_FLOOR_DB)
+
+    def test_no_wanted_component_fails(self):
+        for phasor_i, phasor_q in ((0j, 0j), (1 + 0j, 1j)):
+            with self.subTest(i=phasor_i, q=phasor_q), self.assertRaises(measure.MeasureError):
+                measure.quadrature_db(phasor_i, phasor_q, 0.01, "test")
+
+
 # BLOCKER
 FLO = 50e6
 SLOPE_MAX = 5e4
@@ -176,9 +232,10 @@ BLOCKER_GAIN = 0.05
 class BlockerTest(Folder):
     offset = 45.0
 
-    def write_blocker(self, drops, ripples=None, drift=None, slope=0.0, swings=None, low=None):
+    def write_blocker(self, drops, ripples=None, drift=None, slope=0.0, swings=None, low=None, flipped=()):
         # drops: dB per run for (I, Q); drift: (run, column, start of full gain); swings: peak of
-        # li_p about 1 V per run; low: (run, terminal) held at 0.15 V instead of 0.45 V
+        # li_p about 1 V per run; low: (run, terminal) held at 0.15 V instead of 0.45 V; flipped:
+        # runs whose Q leads I by 90 degrees
         ripples = ripples or {}
         swings = swings or {}
         time = time_grid(3.0e-6, 0.4e-9)
@@ -198,6 +255,8 @@ class BlockerTest(Folder):
                 compressed = time < drift[2]
                 scale_i = np.where(compressed, 0.5, scale_i)
                 scale_q = np.where(compressed, 0.5, scale_q)
+            if run in flipped:
+                scale_q = -scale_q
             ripple = ripples.get(run, 0.0)
             columns = {
                 "bbi": tone_wave(time, BLOCKER_GAIN, 30) * scale_i + 0.02 * np.exp(-after / TAU),
@@ -235,6 +294,38 @@ class BlockerTest(Folder):
                 self.assertAlmostEqual(figures["drop_0dbm_db"], worst_0dbm, delta=0.005)
                 self.assertAlmostEqual(figures["gain_ref_i_db"], 20 * math.log10(BLOCKER_GAIN / 3.16e-3), delta=0.01)
                 self.assertEqual(figures["slope_max"], SLOPE_MAX)
+                # with I and Q in quadrature the wanted component is the mean of their amplitudes
+                wanted = max(-20 * math.log10((10 ** (-drops.get(run, (0, 0))[0] / 20)
+                                               + 10 ** (-drops.get(run, (0, 0))[1] / 20)) / 2)
+                             for run in ("i5", "q5", "w5"))
+                self.assertAlmostEqual(figures["wanted_drop_db"], wanted, delta=0.005)
+
+    def test_wanted_and_image_of_each_run(self):
+        # the reference is an ideal pair; q5 at half amplitude in both channels, i5 with I alone
+        # halved (3/4 wanted and 1/4 image), w5 with Q's sign flipped (all image)
+        self.write_blocker({"q5": (6.0206, 6.0206), "i5": (6.0206, 0.0)}, flipped=("w5",))
+        figures = measure.measure_blocker(self.folder)
+        full = 20 * math.log10(BLOCKER_GAIN / 3.16e-3)
+        for run in ("ref", "q0", "i0"):
+            self.assertAlmostEqual(figures[f"wanted_{run}_db"], full, delta=0.01)
+            self.assertLess(figures[f"image_{run}_db"], full - 60)
+        self.assertAlmostEqual(figures["wanted_q5_db"], full - 6.02, delta=0.01)
+        self.assertLess(figures["image_q5_db"], full - 60)
+        self.assertAlmostEqual(figures["wanted_i5_db"], full + 20 * math.log10(0.75), delta=0.01)
+        self.assertAlmostEqual(figures["image_i5_db"], full + 20 * math.log10(0.25), delta=0.01)
+        self.assertLess(figures["wanted_w5_db"], full - 60)
+        self.assertAlmostEqual(figures["image_w5_db"], full, delta=0.01)
+        self.assertGreater(figures["wanted_drop_db"], 60)
+        self.assertAlmostEqual(figures["drop_w5_db"], 0, delta=0.01)
+
+    def test_wanted_drop_in_both_orders(self):
+        # the worse of two -5 dBm runs, first or last; a 0 dBm run does not count
+        for drops in ({"i5": (6.0206, 6.0206), "w5": (0.0, 3.0)}, {"i5": (0.0, 3.0), "w5": (6.0206, 6.0206)}):
+            with self.subTest(drops=drops):
+                self.write_blocker(dict(drops, q0=(12.0, 12.0)))
+                figures = measure.measure_blocker(self.folder)
+                self.assertAlmostEqual(figures["wanted_drop_db"], 6.02, delta=0.01)
+                self.assertAlmostEqual(figures["wanted_q0_db"], figures["wanted_ref_db"] - 12, delta=0.01)
 
     def test_gate_over_channel(self):
         # li_p peaks at 1 V plus its swing over terminals at 0.45 V; worst run in both orders

@@ -433,7 +433,7 @@ changes only this README.
 | `layout/` | core.py, the klayout.db script that draws mixer_quad, lo_rccr and inject |
 | `logic/` | rx_seq.sv, the co-simulation wrapper, the self-checking bench and the reset test with bench.py that runs them, and the OpenROAD flow (flow/ and flow.py) |
 | `model/` | the chain's model (demod_model.py), its bench (bench.py), the carrier model and its record bench, and records.py |
-| `benches/` | ngspice decks, the model's block decks (model_*.sp), the shared bench networks, chain.py (benches of several transients), measure.py (the fits), sweep.py and crossings.py (recorded runs), mismatch.toml (the blocker mismatch run) and records.toml (the carrier record) |
+| `benches/` | ngspice decks, the model's block decks (model_*.sp), the shared bench networks, chain.py (benches of several transients), runner.py (the ngspice runs that chain.py and the model share), measure.py (the fits), sweep.py and crossings.py (recorded runs), mismatch.toml (the blocker mismatch run) and records.toml (the carrier record) |
 | `signoff/` | demod.toml, quad.toml, rccr.toml, inject.toml, the locked demod.limits.toml and the pending list |
 | `tests/` | tests of measure.py, the model and its bench, the sequencer bench and the flow script; `tests/cases/` holds the decks that they run, `tests/faults/` the planted faults |
 | `doc/` | datasheet, design review table, design failures, the carrier analysis, plots.py and the plots it draws, and the drawn core's picture |

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 # DEVICE SIZES (um), as in cells/*.spice
-SWITCH_W = 20.0       # mixer_quad, each switch
+SWITCH_W = 19.98      # mixer_quad, each switch: six fingers of 3.33 um
 SWITCH_NF = 3
 SWITCH_L = 0.15
 ARM_R_W = 2.0         # lo_rccr ri and rq

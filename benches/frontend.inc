@@ -56,11 +56,64 @@ lsh lo_p lsh_m 86.75n
 rsh lsh_m lo_n 16.6
 
 * LO PADS, Q 20
-* the pins swing about 2 V beyond both rails, so the pad cells must carry no rail diodes
 cpad_lo_p lo_p padlo_p 0.2p
 rpad_lo_p padlo_p 0 43
 cpad_lo_n lo_n padlo_n 0.2p
 rpad_lo_n padlo_n 0 43
+
+* PAD PROTECTION
+* Each rail diode is a kit ESD finger of 1 x 50 um (50 um2, 102 um), the finger size of the
+* kit's analog pad cell. At the 1.33 A of 2 kV HBM the model's fixed 1.11 ohm drops 1.48 V
+* whatever the size and the junction about 1 V, which a doubled area lowers by only 23 mV: one
+* finger clamps at 2.46 V (pw2nd) and 2.56 V (pd2nw), and a larger one adds only capacitance.
+* The pw2nd fingers carry their sidewall as area (64.4 um2, no perimeter): ngspice charges a
+* forward-biased sidewall with the bottom junction's coefficients, a 1.2 fC step at 0.1 V that
+* stalls the time step. The saturation current stays, and the capacitance grows by a quarter.
+xesd_rf_p_vss vss rf_p sky130_fd_pr__diode_pw2nd_05v5_esd area=64.4 perim=0
+xesd_rf_p_vdd rf_p vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=50 perim=102
+xesd_rf_n_vss vss rf_n sky130_fd_pr__diode_pw2nd_05v5_esd area=64.4 perim=0
+xesd_rf_n_vdd rf_n vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=50 perim=102
+
+* LO PAD STACKS
+* The LO pins swing up to 1.52 V above vdd (3.14 V at ff, 1.62 V, 85 C with the LO 1 dB high),
+* so each rail diode is a stack of esd_lo_stack fingers, six at most. At 85 C a finger conducts
+* 1 uA at 0.39 V, and a stack of four 0.8 uA at 1.52 V.
+.param esd_lo_stack=4
+xesd_lo_p_vss vss lo_p esd_stack_vss depth={esd_lo_stack}
+xesd_lo_p_vdd lo_p vdd esd_stack_vdd depth={esd_lo_stack}
+xesd_lo_n_vss vss lo_n esd_stack_vss depth={esd_lo_stack}
+xesd_lo_n_vdd lo_n vdd esd_stack_vdd depth={esd_lo_stack}
+
+* Every member is an ESD finger, since each carries the whole zap. Members past the depth are
+* shorted by 1 ohm, which keeps the diode names at any depth. Stacked pw2nd fingers above the
+* first sit in isolated p-wells over deep n-well, whose junctions the bench leaves out.
+.subckt esd_stack_vss vss pin depth=1
+xd1 vss n1 sky130_fd_pr__diode_pw2nd_05v5_esd area=64.4 perim=0
+xd2 n1 n2 sky130_fd_pr__diode_pw2nd_05v5_esd area=64.4 perim=0
+rd2 n1 n2 {depth >= 2 ? 1e12 : 1}
+xd3 n2 n3 sky130_fd_pr__diode_pw2nd_05v5_esd area=64.4 perim=0
+rd3 n2 n3 {depth >= 3 ? 1e12 : 1}
+xd4 n3 n4 sky130_fd_pr__diode_pw2nd_05v5_esd area=64.4 perim=0
+rd4 n3 n4 {depth >= 4 ? 1e12 : 1}
+xd5 n4 n5 sky130_fd_pr__diode_pw2nd_05v5_esd area=64.4 perim=0
+rd5 n4 n5 {depth >= 5 ? 1e12 : 1}
+xd6 n5 pin sky130_fd_pr__diode_pw2nd_05v5_esd area=64.4 perim=0
+rd6 n5 pin {depth >= 6 ? 1e12 : 1}
+.ends esd_stack_vss
+
+.subckt esd_stack_vdd pin vdd depth=1
+xd1 n1 vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=50 perim=102
+xd2 n2 n1 sky130_fd_pr__diode_pd2nw_05v5_esd area=50 perim=102
+rd2 n2 n1 {depth >= 2 ? 1e12 : 1}
+xd3 n3 n2 sky130_fd_pr__diode_pd2nw_05v5_esd area=50 perim=102
+rd3 n3 n2 {depth >= 3 ? 1e12 : 1}
+xd4 n4 n3 sky130_fd_pr__diode_pd2nw_05v5_esd area=50 perim=102
+rd4 n4 n3 {depth >= 4 ? 1e12 : 1}
+xd5 n5 n4 sky130_fd_pr__diode_pd2nw_05v5_esd area=50 perim=102
+rd5 n5 n4 {depth >= 5 ? 1e12 : 1}
+xd6 pin n5 sky130_fd_pr__diode_pd2nw_05v5_esd area=50 perim=102
+rd6 pin n5 {depth >= 6 ? 1e12 : 1}
+.ends esd_stack_vdd
 
 * REFERENCE CURRENT
 * 10 uA with 10 Mohm and 2 pF of source impedance

@@ -47,13 +47,14 @@ rlo_sp lo_sp 0 1g
 rlo_sn lo_sn 0 1g
 
 * LO L-MATCH, Q 30
-* series 0.41 pF per side and 86.75 nH across the pins resonate the RC-CR input and the pads
-cls_p lo_sp lm_p 0.41p
-rls_p lm_p lo_p 14.1
-cls_n lo_sn lm_n 0.41p
-rls_n lm_n lo_n 14.1
-lsh lo_p lsh_m 86.75n
-rsh lsh_m lo_n 16.6
+* series 0.414 pF per side and 79.8 nH across the pins resonate the RC-CR input, the pads and
+* the pad protection stacks
+cls_p lo_sp lm_p 0.414p
+rls_p lm_p lo_p 14.0
+cls_n lo_sn lm_n 0.414p
+rls_n lm_n lo_n 14.0
+lsh lo_p lsh_m 79.8n
+rsh lsh_m lo_n 15.3
 
 * LO PADS, Q 20
 cpad_lo_p lo_p padlo_p 0.2p

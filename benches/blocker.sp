@@ -13,6 +13,24 @@ set xtrtol=7
 save v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n) v(bb_rst) v(xdut.vb_lo) v(xdut.vcm_rf)
 + v(xdut.si_p) v(xdut.si_n) v(xdut.sq_p) v(xdut.sq_n) v(xdut.mi_p) v(xdut.mi_n) v(xdut.mq_p) v(xdut.mq_n)
 + v(xdut.li_p) v(xdut.li_n) v(xdut.lq_p) v(xdut.lq_n) v(rf_p) v(rf_n)
+
+* PROTECTION DIODES
+* id carries the junction's charging current as well, so conduction is id less capcur
+set pw2nd = dsky130_fd_pr__diode_pw2nd_05v5
+set pd2nw = dsky130_fd_pr__diode_pd2nw_05v5
+set esd_diodes = ( )
+foreach pin rf_p rf_n
+  set esd_diodes = ( $esd_diodes xesd_{$pin}_vss.xd1.$pw2nd xesd_{$pin}_vdd.xd1.$pd2nw )
+end
+foreach pin lo_p lo_n
+  foreach member 1 2 3 4 5 6
+    set esd_diodes = ( $esd_diodes xesd_{$pin}_vss.xd{$member}.xd1.$pw2nd )
+    set esd_diodes = ( $esd_diodes xesd_{$pin}_vdd.xd{$member}.xd1.$pd2nw )
+  end
+end
+foreach diode $esd_diodes
+  save @d.{$diode}[id] @d.{$diode}[capcur]
+end
 tran 60p $t_stop 0 60p
 
 * CARRIER DC ON THE MIX NODES
@@ -21,6 +39,17 @@ let mix_q = v(xdut.mq_p) - v(xdut.mq_n)
 let t_from = $t_stop - 0.3u
 meas tran dc_i avg mix_i from=$&t_from to=$t_stop
 meas tran dc_q avg mix_q from=$&t_from to=$t_stop
+
+* PROTECTION DIODE PEAK
+* the largest conduction current of any diode at each point, then its peak over the window
+let esd_current = 0 * time
+foreach diode $esd_diodes
+  let conduction = @d.{$diode}[id] - @d.{$diode}[capcur]
+  let esd_current = (esd_current + conduction + abs(esd_current - conduction)) / 2
+end
+meas tran esd_peak max esd_current from=$&t_from to=$t_stop
+let esd_peak_ua = esd_peak * 1e6
+print esd_peak_ua
 
 * WAVEFORMS
 let bbi = v(bbi_p) - v(bbi_n)

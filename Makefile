@@ -68,8 +68,10 @@ model-records: all
 	$(PYTHON) model/records.py carrier --out $(RECORDS) $(foreach c,$(CORNERS),$(c)=$(RECORDS)/carrier/spec/carrier/$(c)/command.log)
 	$(PYTHON) model/records.py noise --out $(RECORDS) $(foreach c,$(CORNERS),$(c)=$(RECORDS)/model/spec/model/$(c)/model_params.json) $$(find $(RECORDS)/temperature -name model_params.json | sort | sed 's|^\(.*\)/\([^/]*\)/model_params.json$$|\2=&|')
 
-# the carrier model with the gate swing scaled 1.25 times, and then clipped 0.8 V above vb_lo
+# the carrier model with the gate swing scaled 1.25 times, then clipped 0.8 V above vb_lo, and the
+# candidate table of the LO path and bias
 carrier-study: all
+	signoff sim benches/records.toml carrier_study --corner $(subst $(space),$(comma),$(CORNERS)) --out $(RECORDS)/carrier_study
 	signoff sim benches/records.toml carrier_scaled --corner $(subst $(space),$(comma),$(CORNERS)) --out $(RECORDS)/carrier_scaled
 	signoff sim benches/records.toml carrier_clipped --corner $(subst $(space),$(comma),$(CORNERS)) --out $(RECORDS)/carrier_clipped
 

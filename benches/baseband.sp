@@ -84,14 +84,15 @@ print bb_noise_nv
 * DSB NOISE FIGURE ESTIMATE
 * Source noise of the 50 ohm port at 290 K in both sidebands, carried to the mix nodes by the
 * conversion from the available source voltage, against the baseband's input noise and the
-* switch path's own noise at the corner's temperature. The conversion, 4.4 dB, is a constant
-* under the lowest over the four corners (tone gain less baseband gain, 5.1 dB at ss_cold); the
-* model bench takes it from block runs at each corner for the noise_figure row.
+* switch path's own noise at the corner's temperature. The conversion, 3.2 dB, is a constant
+* under the lowest over the four corners (tone gain less baseband gain, 3.27 dB at ss_cold in
+* the tone and baseband benches); the model bench takes it from block runs at each corner for
+* the noise_figure row.
 let bb_nv = bb_noise_nv
 noise v(sw_p, sw_n) vsw_cm lin 2 2e6 2.1e6
 setplot noise3
 let sw_noise_nv = onoise_spectrum[0] * 1e9
-let conv_vav_db = 4.4
+let conv_vav_db = 3.2
 let conv_emf = 10 ^ ((conv_vav_db - 20 * log10(2)) / 20)
 let source_nv2 = 2 * 4 * 1.380649e-23 * 290 * 50 * conv_emf * conv_emf * 1e18
 let excess_nv2 = noise1.bb_nv * noise1.bb_nv + sw_noise_nv * sw_noise_nv

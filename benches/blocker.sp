@@ -41,13 +41,14 @@ meas tran dc_i avg mix_i from=$&t_from to=$t_stop
 meas tran dc_q avg mix_q from=$&t_from to=$t_stop
 
 * PROTECTION DIODE PEAK
-* the largest conduction current of any diode at each point, then its peak over the window
+* the largest conduction current of any diode at each point, then its peak once the bias has
+* settled; in power-down vb_lo is at vss and the LO pins swing below it
 let esd_current = 0 * time
 foreach diode $esd_diodes
   let conduction = @d.{$diode}[id] - @d.{$diode}[capcur]
   let esd_current = (esd_current + conduction + abs(esd_current - conduction)) / 2
 end
-meas tran esd_peak max esd_current from=$&t_from to=$t_stop
+meas tran esd_peak max esd_current from=1u to=$t_stop
 let esd_peak_ua = esd_peak * 1e6
 print esd_peak_ua
 

@@ -87,6 +87,9 @@ def blocker():
         other = measured(text, "dc_q" if channel == "i" else "dc_i")
         print(f"align_leak_{channel}{level} = {abs(other) / max(abs(own), 1e-12):.4f}")
 
+    # every run carries the LO, and the 0 dBm runs the strongest carrier
+    print(f"esd_peak_ua = {max(measured(text, 'esd_peak_ua') for text in texts):.4g}")
+
     # The Rf Cf decay of the release step is under 20 kV/s; a bias drift of 1 mV/us
     # under the carrier's DC ramps the output by about 13 kV/s more.
     write_par("blocker.par", {"vav": TONE_VAV, "fif": 2e6, "flo": 915e6,

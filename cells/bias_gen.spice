@@ -36,7 +36,7 @@ xmpoff pg pdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2
 * offset, near zero because the carrier needs the overdrive of wide windows (see the sweep)
 xroff g vb_lo vss sky130_fd_pr__res_high_po W=1 L=2.2
 xrlow vb_lo vss vss sky130_fd_pr__res_high_po W=1 L=142.5
-xcvb vb_lo vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20  $ 0.8 pF: 55 ns with the string, so vb_lo settles well inside the reset
+xcvb vb_lo vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12  $ 0.3 pF; the LO pins and their pads already hang on vb_lo through the bias resistors, and 0.8 pF left 0.04 us of bias settling margin at ss_cold
 
 * SWITCH REPLICA FOLLOWER
 * same device and length as the quad switches, at the same source level and body; it drives

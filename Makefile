@@ -38,9 +38,12 @@ clean:
 	rm -rf build
 
 # RECORDED RUNS, OUTSIDE CI
-.PHONY: sequence sweep-angle sweep-carrier carrier-study step-check crossings blocker-mismatch picture model-records plots
+.PHONY: pins sequence sweep-angle sweep-carrier carrier-study step-check crossings blocker-mismatch picture model-records plots
 sequence: all
 	signoff sim signoff/demod.toml sequence --corner tt --samples 0 --out build/sequence
+
+pins: all
+	signoff sim benches/records.toml pins --corner ff_hot_1v62_rhigh_chigh,ff_hot,ss_hot --out build/pins
 
 sweep-angle: all
 	$(PYTHON) benches/sweep.py angle

@@ -5,7 +5,6 @@ The sequencer's d_cosim instance does not survive a second transient in one ngsp
 process, so each transient is its own ngspice run of the same deck, with its own
 parameters, on the header and netlist that signoff gives for the corner and sample.
 """
-import math
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -18,7 +17,7 @@ import bench as model_bench  # noqa: E402
 import carrier_record  # noqa: E402
 import demod_model  # noqa: E402
 from runner import (INJECTION_VINJ_I, INJECTION_VINJ_Q, BenchError, environment, measured,  # noqa: E402
-                    run, write_par)
+                    run, run_all, write_par)
 
 # -5 and 0 dBm available from 50 ohm, as EMF amplitudes
 CARRIER_EMF = {"5": 0.3557, "0": 0.6325}
@@ -34,9 +33,10 @@ def measure(subcommand):
 
 # BLOCKER
 def carrier_phases(texts):
-    """The carrier model's choice of -5 dBm phases, as offsets from the alignment with I."""
+    """The bench's carrier phase that aligns the carrier with I, and the carrier model's choice of
+    -5 dBm phases as offsets from it."""
     try:
-        return carrier_record.carrier_phases(carrier_record.network_of(texts))
+        return carrier_record.carrier_phases(carrier_record.network_of(texts, carrier_record.COARSE_TABLE))
     except (model_bench.BenchError, demod_model.ModelError) as error:
         raise BenchError(f"carrier model: {error}") from None
 
@@ -46,22 +46,11 @@ def blocker():
     base = {"v_rf": TONE_EMF, "f_rf": 917e6, "v_lo": 1.0, "f_lo": 915e6, "t_enable": 0.1e-6,
             "t_test": 100e-6, "t_stop": 3.2e-6}
 
-    # The I pair takes A cos(ph - theta) of the carrier's DC, the Q pair, whose LO leads
-    # by 90 degrees, A sin(ph - theta); one short run at phase 0 gives theta. The carrier
-    # model's block runs go beside it and give the phases to run as offsets from theta.
-    align = ("blk_align", dict(base, v_rf=0, v_car=CARRIER_EMF["5"], ph_car=0, t_stop=1.2e-6))
-    model_jobs = carrier_record.jobs()
-    with ThreadPoolExecutor(max_workers=len(model_jobs) + 1) as pool:
-        aligned = pool.submit(run, deck, *align)
-        models = {name: pool.submit(run, block, name, params, False)
-                  for name, (block, params) in model_jobs.items()}
-        text = aligned.result()
-        texts = {name: future.result() for name, future in models.items()}
-    dc_i, dc_q = measured(text, "dc_i"), measured(text, "dc_q")
-    if math.hypot(dc_i, dc_q) < 1e-3:
-        raise BenchError(f"carrier left no DC on the mix nodes ({dc_i}, {dc_q})")
-    theta = math.degrees(math.atan2(-dc_q, dc_i))
-    phases = carrier_phases(texts)
+    # The I pair takes A cos(ph - theta) of the carrier's DC and the Q pair, whose LO leads by
+    # 90 degrees, A sin(ph - theta). The carrier model gives theta and the phases to run as
+    # offsets from it; each run prints how far its carrier DC leaks into the other pair.
+    texts = run_all(carrier_record.jobs(carrier_record.COARSE_TABLE))
+    theta, phases = carrier_phases(texts)
     print(f"carrier_phase_i_deg = {theta:.3f}")
     print(f"worst_phase_offset_deg = {phases.worst.offset_deg:.1f}")
     print(f"model_drop_worst_db = {phases.worst.drop_db:.3f}")
@@ -118,13 +107,32 @@ def loopback():
     measure("loopback")
 
 
+# PINS
+PIN_FIGURES = ("lo_p_min", "lo_p_max", "lo_n_min", "lo_n_max", "rf_p_min", "rf_p_max", "rf_n_min", "rf_n_max",
+               "vb_lo_v", "vcm_rf_v", "swing_i", "swing_q", "rf_peak_ua", "lo_peak_ua")
+
+
+def pins(lo_db="0"):
+    """LO and RF pin levels and protection diode conduction with the 0 dBm carrier and the LO
+    lo_db above its +4 dBm, once the bias has settled."""
+    try:
+        v_lo = 10 ** (float(lo_db) / 20)
+    except ValueError:
+        raise BenchError(f"LO level {lo_db!r} is not a number of dB") from None
+    params = {"v_rf": 0, "f_rf": 917e6, "v_car": CARRIER_EMF["0"], "ph_car": 0, "v_lo": v_lo, "f_lo": 915e6,
+              "t_enable": 0.1e-6, "t_test": 100e-6, "t_stop": 2.2e-6, "t_from": 1.2e-6}
+    text = run("benches/pins.sp", "pins", params)
+    for name in PIN_FIGURES:
+        print(f"{name} = {measured(text, name):.4g}")
+
+
 def main(argv):
-    benches = {"blocker": blocker, "loopback": loopback}
-    if len(argv) != 2 or argv[1] not in benches:
-        print(f"usage: chain.py {'|'.join(benches)}", file=sys.stderr)
+    benches = {"blocker": blocker, "loopback": loopback, "pins": pins}
+    if len(argv) < 2 or argv[1] not in benches or (len(argv) > 2 and argv[1] != "pins") or len(argv) > 3:
+        print(f"usage: chain.py {'|'.join(benches)} [pins: LO dB above +4 dBm]", file=sys.stderr)
         return 2
     try:
-        benches[argv[1]]()
+        benches[argv[1]](*argv[2:])
     except BenchError as error:
         print(f"chain.py: {error}", file=sys.stderr)
         return 1

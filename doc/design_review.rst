@@ -254,8 +254,8 @@ these. None changed the architecture. Figures from runs name the command.
        a fault that costs the I channel alone its gain moves the loopback gain by a few
        hundredths of a dB
      - serious
-     - fixed by the two-path injection (LR3 and LR4 below): a second path lands on the I
-       channel, rx_seq keys the paths in turn, and each channel's gain is judged on its own
+     - fixed by the two-path injection: a second path, from the gates, lands on the I channel,
+       rx_seq keys the paths in turn, and each channel's gain is judged on its own
      - loopback_channel at every corner; the planted fault ota_i_bias_open
    * - MR3
      - the model's injection path reads about 0.2 dB higher than the transistors at ss_hot: in
@@ -282,3 +282,109 @@ these. None changed the architecture. Figures from runs name the command.
        drops its hold and removal
      - flow bench: setup and hold slack at the slow and fast views; sequencer bench with resets
        at random points
+
+Review of the LO redesign
+-------------------------
+
+The LO path redesigned for gate overdrive (high-impedance RC-CR, 20 um switches, 1:4 LO balun,
+two-path injection) was read by a fresh reviewer, who also measured the LO power and ran the
+carrier runs on copies of the project. The tags follow the shared review of the plan. Figures of
+this pass name their run; "make check" is the run on commit 16deb77.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR12
+     - the gate swing is bounded by the LO power: 1.39 mW reached lo_rccr at tt with about 107 fF
+       on each gate node, and the weak arm swung 0.57 V at ss_cold, where the carrier model puts
+       1 dB at 1.4 to 1.5 times that swing
+     - serious
+     - the model carries the bound (model/lo_network.py: the path from the bench source to the
+       gates, P = (x + 2 + 2/x) w C_g Vg^2 with a lossless path as its test) and the carrier
+       study weighs candidates against it (doc/carrier_analysis.md). Built and run on transistors
+       in three attempts, none of which lowered the worst corner; the circuit stays as it was and
+       blocker_drop stays pending with the bound
+     - carrier study (make carrier-study); blocker_drop at every corner
+   * - DR13
+     - most of the per-channel drop is a carrier-made I/Q split: the wanted component of I + jQ
+       falls far less than the channel in quadrature with the carrier
+     - serious
+     - the blocker bench prints the wanted and image components of every run and the wanted
+       component's worst drop; the carrier study prints them for each candidate
+     - blocker bench (wanted_*, image_*, wanted_drop_db); tests/test_measure.py
+   * - DR14
+     - the worst carrier phase never ran on transistors: a 0.05 dB model gate skipped its run
+     - serious
+     - a third -5 dBm run is always made, at the model's worst phase off the two alignments, so
+       the three runs hold the model's worst phase; drop_db, gate_over_channel_v and ripple_mv
+       take all three
+     - blocker bench (drop_w5_db, w5_offset_deg); tests of the phase choice in tests/test_model.py
+   * - DR15
+     - the LO pins swing beyond both rails with no protection, which no pad ring ships
+     - serious
+     - the bench's pads carry kit ESD diodes as a pad ring places them: one 50 um2 finger from vss
+       and one to vdd on each RF pin, stacks of four to each rail on each LO pin; the L-match was
+       tuned again for their 45 fF per LO pin. A row holds the peak conduction of any diode under
+       1 uA once the bias has settled
+     - esd_peak at every corner (blocker bench, all runs, the 0 dBm ones included); benches/pins.sp
+       at ff, 1.62 V, 85 C, res and cap high with the LO 1 dB high (0.77 uA)
+   * - DR15-a
+     - with the LO running in power-down vb_lo sits at vss, so the LO pins swing about 1.8 V below
+       it and the vss stacks conduct up to 17 uA (benches/pins.sp, ff, 1.62 V, 85 C, res and cap
+       high, LO 1 dB high)
+     - moderate
+     - not fixed. vb_lo must be held, or left to float so the pins centre between the stacks, in
+       power-down; listed in signoff/pending
+     - benches/pins.sp; no row yet
+   * - DR15-b
+     - a stack of four diodes clamps an ESD zap on an LO pin at about 10 V at 1.33 A, and the LO
+       pins reach the switch gates through MIM capacitors, so a zap couples onto thin gate oxide
+     - moderate
+     - not fixed: the pad protection of the LO pins needs a clamp that the bench's rail diodes do
+       not give; the datasheet states it
+     - none; stated in the datasheet
+   * - DR16
+     - the injection loads the LO in receive mode (0.7 dB of gate swing) and its result moves
+       about 1 dB per dB of LO level
+     - serious
+     - not fixed in this pass. The carrier study puts the receive-mode load at 7 % of the weak
+       arm's swing (no_injection_load) and 0.1 to 0.3 dB of blocker drop; the LO tolerance of the
+       loopback is taken up with the loopback procedure
+     - carrier study (no_injection_load); loopback at every corner
+   * - DR17
+     - the datasheet's loopback procedure no longer matches the circuit: one key and 6.37 mV
+       read a good part at about 15.4 dB against 19 dB
+     - serious
+     - not fixed in this pass; taken up with the loopback procedure
+     - none yet
+   * - CS1
+     - on transistors the hot corners do not follow the carrier model: with 15 um switches, a
+       12 % larger swing and 70 mV more gate overdrive the model put ff_hot at 1.41 dB and the
+       blocker bench gave 2.46 dB, and a stronger Q arm at the hot corners made ss_hot worse
+       (1.93 to 2.55 dB) while the model made it better
+     - serious
+     - none found. The model's switch is a quasi-static table from DC sweeps, and the gates are
+       taken from a run without carrier, so the carrier's pull on the gate nodes and the aligned
+       quad's swing are outside it. Candidates are judged on transistors at every corner before
+       they are kept
+     - doc/failures.md (carrier, second pass); blocker bench at every corner
+   * - CS2
+     - the drawn RC-CR resistors are two bars in series, each with its own heads, so the drawing
+       carries 8 to 13 % more resistance than one resistor of the summed length in the schematic
+     - moderate
+     - the arm resistors were entered as two bars in the attempt circuits; the committed lo_rccr
+       keeps one resistor of the summed length, trimmed on the extracted chain, which its I/Q
+       phase rows hold
+     - rccr: iq_phase_difference on the drawing; iq_phase at every corner
+   * - CS3
+     - nf_dsb_estimate carried the source with 4.4 dB of conversion, above the lowest conversion
+       of the redesigned circuit (3.27 dB at ss_cold), so it read low
+     - moderate
+     - the constant is 3.2 dB
+     - baseband bench: nf_dsb_estimate at every corner

@@ -21,6 +21,9 @@ import runner  # noqa: E402
 LEVELS_DBM = (-20, -15, -10, -5, 0, 5)
 PHASES = 8
 TABLE = {"vg_stop": 2.2, "vg_step": 0.05, "v_start": -0.6, "v_stop": 2.0, "v_step": 0.02}
+# The blocker bench only chooses its phases from the model, and this grid, an eighth of the points,
+# chose the same phases at tt and ff_hot in 50 s instead of 5 minutes of the bench's lead time.
+COARSE_TABLE = dict(TABLE, vg_step=0.1, v_step=0.04)
 
 PhaseChoice = namedtuple("PhaseChoice", "offset_deg drop_db")
 CarrierPhases = namedtuple("CarrierPhases", "worst aligned unaligned")
@@ -62,19 +65,19 @@ def ports():
     }
 
 
-def table():
+def table(grid=TABLE):
     rows = bench.read_rows("table.dat", 3)
-    count = round((TABLE["v_stop"] - TABLE["v_start"]) / TABLE["v_step"]) + 1
-    gates = round(TABLE["vg_stop"] / TABLE["vg_step"]) + 1
+    count = round((grid["v_stop"] - grid["v_start"]) / grid["v_step"]) + 1
+    gates = round(grid["vg_stop"] / grid["vg_step"]) + 1
     if len(rows) != count * count * gates:
         raise bench.BenchError(f"table.dat: {len(rows)} rows, {count * count * gates} expected")
-    v = TABLE["v_start"] + TABLE["v_step"] * np.arange(count)
+    v = grid["v_start"] + grid["v_step"] * np.arange(count)
     if not np.allclose(rows[:count, 0], v, atol=1e-6):
         raise bench.BenchError("table.dat: v_b is not the inner sweep")
     # rows run over v_a, then v_g, then v_b; the channel current is the mean of what leaves a
     # and reaches b, so that junction leakage cancels
     current = ((rows[:, 1] + rows[:, 2]) / 2).reshape(count, gates, count).transpose(1, 0, 2)
-    return carrier.Table(TABLE["vg_step"] * np.arange(gates), v, current)
+    return carrier.Table(grid["vg_step"] * np.arange(gates), v, current)
 
 
 def drops(reference, outputs):
@@ -127,25 +130,32 @@ def record(network):
     return figures
 
 
-def jobs():
+def jobs(grid=TABLE):
     """The block runs that the carrier model needs, by run name."""
-    return dict(bench.block_jobs(), table=("benches/model_table.sp", TABLE))
+    return dict(bench.block_jobs(), table=("benches/model_table.sp", grid))
 
 
-def network_of(texts):
+def network_of(texts, grid=TABLE):
     """The carrier model of the chain from the block runs in the run folder."""
     data = bench.parameters(texts)
-    return carrier.Carrier(model.parse_params(data), ports(), table(), data["vcm_rf"])
+    return carrier.Carrier(model.parse_params(data), ports(), table(grid), data["vcm_rf"])
 
 
 def carrier_phases(network, dbm=-5):
-    """The phase choice of the blocker bench at a carrier level, from a phase sweep of the model."""
+    """The phase choice of the blocker bench at a carrier level, from a phase sweep of the model,
+    and the carrier phase of the bench's sources that aligns the carrier with I, in degrees."""
     reference = network.tone(network.periodic_state(0.0, 0.0))
     state = None
     for level in LEVELS_DBM[:LEVELS_DBM.index(dbm) + 1]:
         state = network.periodic_state(emf_of(level), 0.0, state)
-    _, rows = phase_sweep(network, reference, emf_of(dbm), state)
-    return choose_phases(rows)
+    theta, rows = phase_sweep(network, reference, emf_of(dbm), state)
+    return source_phase_deg(theta), choose_phases(rows)
+
+
+def source_phase_deg(theta):
+    """A carrier phase of the model, whose phasors are cosines, as the phase of the bench's SIN
+    sources, which lag a cosine by 90 degrees."""
+    return math.degrees(theta) + 90
 
 
 def choose_phases(rows):

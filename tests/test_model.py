@@ -285,6 +285,12 @@ class CarrierModel(unittest.TestCase):
                     self.assertAlmostEqual(phases.unaligned.offset_deg, offset)
                     self.assertAlmostEqual(phases.unaligned.drop_db, drop)
 
+    def test_source_phase_of_the_alignment(self):
+        # a carrier cos(w t) aligned with I is the bench's sin(w t + 90 deg); the sign is kept
+        self.assertAlmostEqual(carrier_record.source_phase_deg(0.0), 90.0)
+        self.assertAlmostEqual(carrier_record.source_phase_deg(-math.pi / 2), 0.0)
+        self.assertAlmostEqual(carrier_record.source_phase_deg(math.radians(20.0)), 110.0)
+
     def test_short_phase_sweep_fails(self):
         rows = self.sweep_rows({})
         for short in (rows[:-1], rows[:5], []):

@@ -135,6 +135,19 @@ class Runner(unittest.TestCase):
                                 capture_output=True, text=True, env=environment, cwd=ROOT)
         self.assertEqual(result.returncode, 2)
 
+    def test_pins_takes_only_a_number_of_db(self):
+        environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+        script = str(ROOT / "benches" / "chain.py")
+        garbled = subprocess.run([sys.executable, script, "pins", "high"], capture_output=True, text=True,
+                                 env=environment, cwd=ROOT)
+        self.assertEqual(garbled.returncode, 1)
+        self.assertIn("not a number of dB", garbled.stderr)
+        for argv in (["blocker", "1"], ["pins", "1", "2"]):
+            with self.subTest(argv=argv):
+                result = subprocess.run([sys.executable, script, *argv], capture_output=True, text=True,
+                                        env=environment, cwd=ROOT)
+                self.assertEqual(result.returncode, 2)
+
 
 if __name__ == "__main__":
     unittest.main()

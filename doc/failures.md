@@ -290,3 +290,42 @@ of the project. The limit is 1 dB.
   the flow's output in make.log, and the router's counts read from 5_2_route.json. The flow's
   final step also writes Qt files under /tmp unless XDG_RUNTIME_DIR points into the run folder,
   and MAKEFLAGS of an outer make is removed from its environment.
+
+## Gain drop under the carrier, second pass
+
+The redesigned LO path (high-impedance RC-CR, 20 um switches) left the worst channel's drop at
+1.86, 1.88, 1.97 and 2.09 dB at tt, ss_cold, ss_hot and ff_hot (`make check` on 429414d). The LO
+network model (model/lo_network.py) and the carrier study (model/carrier_study.py) chose the
+attempts below; each was built in the cells and the layout and run with `signoff sim
+signoff/demod.toml blocker` at the corners named, every run holding the carrier at I, at Q and
+at the model's worst phase off them.
+
+- **Attempt 1, narrower switches, lower RF common mode, more overdrive:** switches of 15 um in
+  six 2.5 um fingers; RC-CR re-sized to x = C_g/C_s of about 0.6 (7.53 um series MIM, 1.47 kohm
+  arms, 5.12 um shunt MIM); bias_gen turned over so that a 7.5 kohm resistor holds the replica's
+  source, and vcm_rf, at 0.15 V and the replica diode and a 3.5 kohm offset stack vb_lo 70 mV
+  above its gate; L-match tuned again. The model put the worst drop at 1.26, 1.04, 1.36 and
+  1.61 dB. The blocker bench gave 1.33 (tt), 1.16 (ss_cold), 1.93 (ss_hot) and 2.46 dB (ff_hot),
+  gains 23.6 to 26.2 dB.
+- **Attempt 2, RC-CR centred on the hot corners:** attempt 1 with wRC of 1.1 at tt, so that the
+  Q arm, the weak one at the hot corners, swings 4 % more there. 1.09, 1.39, 2.55 and 2.19 dB: the
+  hot corners got no better, and ss_hot got worse as the I arm, the aligned quad's, swung less.
+- **Attempt 3, RF common mode 0.25 V:** attempt 1 with the reference resistor at 12.5 kohm.
+  ss_hot 1.86 dB and ff_hot 2.23 dB; tt and ss_cold were not run, since vb_lo rises with vcm_rf
+  and the gate peak at ss_cold with the LO 1 dB high then passes 1.95 V by the model.
+- **Cause:** the gate swing that +4 dBm buys is bounded by the gate-node capacitance (DR12), and
+  the drawn gate wiring is about half of it at 15 um (20 fF in the quad's tracks, 12 fF in the
+  RC-CR's, 15 fF of estimated lines beside 36 fF of switch), so 25 % less switch bought only 10
+  to 13 % more swing. The gate peak at ss_cold (vb_lo plus the strong arm, whose RC-CR split is
+  2.4 dB there) caps the swing and the DC overdrive together. At the hot corners the drop on
+  transistors stayed near 2 dB whatever the lever, while the carrier model, which takes its gates
+  from a run without carrier and its switch from DC sweeps, predicted 1.2 to 1.4 dB.
+- **Met on the way:** with the RF common mode at 0.15 V the vcm_rf buffer's lvt input pair had no
+  drain room over its NMOS loads and the loop stood 80 mV off; a standard-Vt pair fixed it. The
+  follower, whose drain sits at vdd, carried six times the replica diode's current through DIBL,
+  so it was narrowed to 3 um, and then the loop's margin fell to 16 degrees with the RF pins
+  unloaded until the dominant pole went to 0.65 pF (55 degrees or more). The drawn RC-CR arm
+  resistors are two bars in series whose heads add 13 % to one resistor of the summed length.
+- **State:** no attempt lowered the worst corner below the 2.09 dB of the redesign, so the cells
+  stay as they were, with the quad entered as drawn. blocker_drop stays in signoff/pending with
+  the figures of `make check` on this circuit and these three attempts.

@@ -38,9 +38,12 @@ clean:
 	rm -rf build
 
 # RECORDED RUNS, OUTSIDE CI
-.PHONY: pins sequence sweep-angle sweep-carrier carrier-study step-check crossings blocker-mismatch picture model-records plots
+.PHONY: lo-power pins sequence sweep-angle sweep-carrier carrier-study step-check crossings blocker-mismatch picture model-records plots
 sequence: all
 	signoff sim signoff/demod.toml sequence --corner tt --samples 0 --out build/sequence
+
+lo-power: all
+	signoff sim benches/records.toml lo_power --corner tt --out build/lo_power
 
 pins: all
 	signoff sim benches/records.toml pins --corner ff_hot_1v62_rhigh_chigh,ff_hot,ss_hot --out build/pins

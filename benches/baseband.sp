@@ -85,7 +85,7 @@ print bb_noise_nv
 * Source noise of the 50 ohm port at 290 K in both sidebands, carried to the mix nodes by the
 * conversion from the available source voltage, against the baseband's input noise and the
 * switch path's own noise at the corner's temperature. The conversion, 3.2 dB, is a constant
-* under the lowest over the four corners (tone gain less baseband gain, 3.27 dB at ss_cold in
+* under the lowest over the four corners (tone gain less baseband gain, 3.29 dB at ss_cold in
 * the tone and baseband benches); the model bench takes it from block runs at each corner for
 * the noise_figure row.
 let bb_nv = bb_noise_nv

@@ -109,7 +109,7 @@ def loopback():
 
 # PINS
 PIN_FIGURES = ("lo_p_min", "lo_p_max", "lo_n_min", "lo_n_max", "rf_p_min", "rf_p_max", "rf_n_min", "rf_n_max",
-               "vb_lo_v", "vcm_rf_v", "swing_i", "swing_q", "rf_peak_ua", "lo_peak_ua")
+               "vb_lo_v", "vcm_rf_v", "swing_i", "swing_q", "rf_peak_ua", "lo_peak_ua", "lo_peak_pd_ua")
 
 
 def pins(lo_db="0"):
@@ -126,8 +126,39 @@ def pins(lo_db="0"):
         print(f"{name} = {measured(text, name):.4g}")
 
 
+# LO POWER
+def lo_power():
+    """The LO power that the source delivers, and what reaches the RC-CR and the injection's pin
+    branches, in mW, and each gate node's load from the quads and the injection as an effective
+    capacitance (fF) and conductance (uS) at f_LO."""
+    import numpy as np
+
+    params = {"v_rf": 0, "f_rf": 917e6, "v_car": 0, "ph_car": 0, "v_lo": 1.0, "f_lo": 915e6,
+              "t_stop": 300e-9, "t_step": 10e-12}
+    text = run("benches/lo_power.sp", "lo_power", params)
+    print(f"delivered_mw = {(measured(text, 'source_w') - measured(text, 'port_w')) * 1e3:.4g}")
+    print(f"rccr_mw = {measured(text, 'rccr_w') * 1e3:.4g}")
+    print(f"inject_pins_mw = {2 * measured(text, 'inject_pin_w') * 1e3:.4g}")
+
+    rows = model_bench.read_rows("lo_power.dat", 7)
+    time = rows[:, 0]
+    start = time[-1] - 20 / params["f_lo"]
+    sample = np.linspace(start, time[-1], 5120, endpoint=False)
+    phasor = np.exp(-2j * np.pi * params["f_lo"] * sample)
+
+    def fundamental(column):
+        return 2 * np.mean(np.interp(sample, time, rows[:, column]) * phasor)
+
+    for gate, voltage, quad, inject in (("li", 1, 2, 3), ("lq", 4, 5, 6)):
+        for load, column in (("quads", quad), ("inject", inject)):
+            admittance = fundamental(column) / fundamental(voltage)
+            print(f"{gate}_{load}_ff = {admittance.imag / (2 * np.pi * params['f_lo']) * 1e15:.4g}")
+            print(f"{gate}_{load}_us = {admittance.real * 1e6:.4g}")
+        print(f"{gate}_swing_v = {abs(fundamental(voltage)):.4g}")
+
+
 def main(argv):
-    benches = {"blocker": blocker, "loopback": loopback, "pins": pins}
+    benches = {"blocker": blocker, "loopback": loopback, "pins": pins, "lo_power": lo_power}
     if len(argv) < 2 or argv[1] not in benches or (len(argv) > 2 and argv[1] != "pins") or len(argv) > 3:
         print(f"usage: chain.py {'|'.join(benches)} [pins: LO dB above +4 dBm]", file=sys.stderr)
         return 2

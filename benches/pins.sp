@@ -66,9 +66,12 @@ foreach diode $lo_diodes
 end
 meas tran rf_peak max rf_current from=$t_from to=$t_stop
 meas tran lo_peak max lo_current from=$t_from to=$t_stop
+* power-down, before pd falls about 0.28 us after enable: vb_lo sits at vss
+meas tran lo_peak_pd max lo_current from=50n to=250n
 let rf_peak_ua = rf_peak * 1e6
 let lo_peak_ua = lo_peak * 1e6
-print rf_peak_ua lo_peak_ua
+let lo_peak_pd_ua = lo_peak_pd * 1e6
+print rf_peak_ua lo_peak_ua lo_peak_pd_ua
 
 * L-MATCH LOAD
 * pin voltages and the shunt inductor's current give the load that the L-match resonates

@@ -141,8 +141,8 @@ def gate_offset(folder):
 
 def switch_width(width):
     def edit(folder):
-        edit_text(folder / "layout" / "core.py", "SWITCH_W = 20.0", f"SWITCH_W = {width:g}")
-        edit_text(folder / "cells" / "mixer_quad.spice", " W=20 nf=3 ", f" W={width:g} nf=3 ", count=4)
+        edit_text(folder / "layout" / "core.py", "SWITCH_W = 19.98", f"SWITCH_W = {width:g}")
+        edit_text(folder / "cells" / "mixer_quad.spice", " W=19.98 nf=6 ", f" W={width:g} nf=6 ", count=4)
         # the chain simulates the drawn quad, so its GDS is drawn again
         subprocess.run([LAYOUT_PYTHON, "layout/core.py", "build/gds"], cwd=folder, check=True,
                        capture_output=True)

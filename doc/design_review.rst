@@ -384,7 +384,7 @@ this pass name their run; "make check" is the run on commit 16deb77.
      - rccr: iq_phase_difference on the drawing; iq_phase at every corner
    * - CS3
      - nf_dsb_estimate carried the source with 4.4 dB of conversion, above the lowest conversion
-       of the redesigned circuit (3.27 dB at ss_cold), so it read low
+       of the redesigned circuit (3.29 dB at ss_cold), so it read low
      - moderate
      - the constant is 3.2 dB
      - baseband bench: nf_dsb_estimate at every corner

@@ -20,9 +20,9 @@ import lo_network as lo  # noqa: E402
 import runner  # noqa: E402
 
 # LO PATH OF THE CIRCUIT THAT THE BLOCK RUNS SIMULATE
-# Effective gate capacitance of the quads, per um of switch width and per gate node (two switches),
-# from the fundamental current of a transient at tt with 0.65 V of swing about vb_lo; 30 fF of gate
-# wire and RC-CR parasitics, and the injection branches as drawn (R and C per branch).
+# Effective gate capacitance of the quads, per um of switch width and per gate node (two switches):
+# 70 fF at 20 um from the fundamental current at tt with 0.65 V of swing (make lo-power); 30 fF of
+# gate wire and RC-CR parasitics, and the injection branches as drawn (R and C per branch).
 GATE_C_PER_UM = 3.5e-15
 GATE_C_FIXED = 30e-15
 SWITCH_W = 20.0
@@ -126,8 +126,8 @@ def evaluate(network, params, candidate, ratio, kelvin):
 
 # CANDIDATES
 # Each line changes one or more levers of the present circuit, and every LO path has its own best
-# L-match. The combined lines carry the LO pins' protection diodes, which the present circuit
-# lacks.
+# L-match. The combined lines add 150 fF to each LO pin, three times the 45 fF of the present
+# four-diode stacks, for the deeper protection that their wider pin swing would need.
 ESD_C = 150e-15
 CANDIDATES = (
     Candidate("present"),
@@ -154,7 +154,7 @@ def study(network, kelvin, candidates=CANDIDATES):
     for candidate in candidates:
         ratio = swing_ratio(candidate, present)
         for name, value in evaluate(network, network.params, candidate, ratio, kelvin).items():
-            figures[f"{candidate.name}.{name}"] = value
+            figures[f"{candidate.name}__{name}"] = value
     return figures
 
 

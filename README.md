@@ -46,94 +46,97 @@ enabled reruns the settle sequence.
 ## Results
 
 The main table is the whole sign-off, `make check` (`signoff run` on each configuration in
-`signoff/`), run on commit 004bfb6 and again by `.ci/run` on commits bb81eb3 and 1c8e2ef, which
-gave the same figures; the circuits and benches of both are those of this version.
-demod ended SIGNOFF OPEN, and quad, rccr and inject ended SIGNOFF PASS. Corners: tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 85 C, res and cap low),
-ff_hot (ff, 1.98 V, 85 C, res and cap low).
+`signoff/`), run on commit 16deb77. demod ended SIGNOFF OPEN with blocker_drop its only miss, and
+quad, rccr and inject ended SIGNOFF PASS. The later commit ed8f6c1 only changed how the blocker
+bench finds the carrier's alignment with I (from the carrier model instead of a transistor run of
+its own) and added recorded runs. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and
+cap high), ss_hot (ss, 1.62 V, 85 C, res and cap low), ff_hot (ff, 1.98 V, 85 C, res and cap low).
 
 The source column says what was simulated. "Extracted core" means the whole chain with the drawn
 mixer_quad, lo_rccr and inject taken from their Magic extraction (capacitance only) and bias_gen,
 bb_fb and bb_ota as schematics with junction areas and estimated wire loads; signoff's report
 calls these figures "on the schematic" because three blocks have no layout. "Schematic" means
 benches that contain no drawn block. "Model" means the Python model with its parameters from
-block runs at the corner, the drawn blocks extracted. "RTL" and "flow" are the sequencer's.
+block runs at the corner, the drawn blocks extracted. "RTL" and "flow" are the sequencer's. Every
+bench with the RF or LO pads carries the kit's ESD diodes on them, as a pad ring would.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | State |
 |---|---|---|---|---|---|---|---|
-| conv_gain, function_tt (dB, worst channel) | at least 18 | 27.84 | 26.74 | 28.11 | 28.44 | extracted core | met |
-| iq_phase (deg) | within 5 | 0.09 | 0.36 | 0.04 | 0.29 | extracted core | met |
-| iq_phase_mismatch, mean -3 sigma to mean +3 sigma of 10 samples (deg) | within 5 | 2.13 at worst | -3.34 to 4.49 | | | extracted core | met |
-| blocker_drop, -5 dBm carrier (dB) | at most 1 | 2.60 | 2.65 | 2.51 | 2.59 | extracted core | open |
-| blocker_drop_0dbm, stretch (dB) | at most 1 | 6.26 | 6.54 | 6.74 | 6.13 | extracted core | missed |
-| loopback error (dB) | within 1 | 0.26 | -0.29 | -0.07 | 0.43 | extracted core | met |
-| wake_up (us) | at most 5 | 0.82 | 0.81 | 0.76 | 0.77 | schematic | met |
-| supply_current (mA) | at most 1.5 at tt | 1.409 | | | | schematic | met |
-| pd_current at 85 C, stretch (uA) | at most 1 | 0.057 | 0.010 | 0.010 | 0.43 | schematic | met |
+| conv_gain, function_tt (dB, worse channel) | at least 18 | 26.50 | 24.90 | 26.33 | 26.83 | extracted core | met |
+| iq_phase (deg) | within 5 | 0.70 | 0.95 | 0.92 | 0.91 | extracted core | met |
+| iq_phase_mismatch, mean -3 sigma to mean +3 sigma of 10 samples (deg) | within 5 | -0.58 to 1.96 | -1.42 to 3.51 | | | extracted core | met |
+| blocker_drop, -5 dBm carrier (dB) | at most 1 | 1.78 | 2.15 | 1.97 | 2.08 | extracted core | open |
+| blocker_drop_0dbm, stretch (dB) | at most 1 | 3.56 | 2.93 | 4.84 | 4.73 | extracted core | missed |
+| loopback error (dB) | within 1 | -0.05 | 0.15 | -0.06 | -0.29 | extracted core | met |
+| wake_up (us) | at most 5 | 0.66 | 0.88 | 0.67 | 0.72 | schematic | met |
+| supply_current (mA) | at most 1.5 at tt | 1.410 | | | | schematic | met |
+| pd_current at 85 C, stretch (uA) | at most 1 | 0.066 | 0.012 | 0.012 | 0.51 | schematic | met |
 | stability_diff (deg) | at least 60 | 76.7 | 71.7 | 68.3 | 79.0 | schematic | met |
 | stability_cm (deg) | at least 45 | 74.7 | 75.7 | 74.8 | 74.4 | schematic | met |
-| model_gain, model less transistors, worst channel (dB) | within 0.5 | 0.06 | 0.13 | 0.06 | 0.03 | model and extracted core | met |
-| noise_figure, DSB at 2 MHz, estimate (dB) | at most 16 | 11.15 | 10.24 | 12.40 | 12.19 | model | met |
-| loopback_phase, worst over 1000 tag phases (dB) | at most 1 | 0.44 | 0.71 | 0.39 | 0.70 | model | met |
+| model_gain, model less transistors, worse channel (dB) | within 0.5 | 0.04 | 0.09 | 0.04 | 0.01 | model and extracted core | met |
+| noise_figure, DSB at 2 MHz, estimate (dB) | at most 16 | 12.05 | 11.51 | 13.80 | 13.44 | model | met |
+| loopback_phase, worst over 1000 tag phases (dB) | at most 1 | 0.16 | 0.57 | 0.50 | 0.27 | model | met |
 | sequencer_bench, failures | 0 | 0 | | | | RTL | met |
 | sequencer_reset, unknown outputs | 0 | 0 | | | | RTL | met |
-| sequencer_setup, worst of slow and fast with 5% derate (ns) | at least 0 | 47.17 | | | | flow | met |
-| sequencer_hold, worst of slow and fast with 5% derate (ns) | at least 0 | 0.21 | | | | flow | met |
+| sequencer_setup, worst of slow and fast with 5% derate (ns) | at least 0 | 47.40 | | | | flow | met |
+| sequencer_hold, worst of slow and fast with 5% derate (ns) | at least 0 | 0.20 | | | | flow | met |
 | sequencer_drc, violations | 0 | 0 | | | | flow | met |
-| gate_peak (V) | at most 1.95 | 1.71 | 1.79 | 1.56 | 1.64 | extracted core | met |
-| gate_source_peak (V) | at most 1.95 | 1.25 | 1.40 | 1.27 | 1.15 | extracted core | met |
-| blocker_ripple (mV) | at most 20 | 4.8 | 5.2 | 4.7 | 4.9 | extracted core | met |
+| gate_peak (V) | at most 1.95 | 1.56 | 1.66 | 1.47 | 1.54 | extracted core | met |
+| gate_source_peak (V) | at most 1.95 | 1.26 | 1.42 | 1.34 | 1.22 | extracted core | met |
+| gate_over_channel, under the -5 dBm carrier (V) | at most 1.95 | 1.44 | 1.58 | 1.52 | 1.41 | extracted core | met |
+| esd_peak, protection diode conduction (uA) | at most 1 | 0.0002 | 0.0000004 | 0.042 | 0.018 | extracted core | met |
+| blocker_ripple (mV) | at most 20 | 6.0 | 6.5 | 6.3 | 6.4 | extracted core | met |
+| loopback_channel, worse channel (dB) | within 1 | -0.28 | 0.27 | -0.50 | -0.43 | extracted core | met |
+| loopback_channel_gain, weaker channel (dB) | at least 19 | 26.22 | 25.18 | 26.31 | 26.80 | extracted core | met |
 | tail_headroom (mV) | at least 100 | 497 | 230 | 345 | 752 | schematic | met |
 | saturation_margin (mV) | at least 0 | 83.3 | 61.4 | 47.8 | 68.0 | schematic | met |
 | bb_low_edge, bb_low_edge_tt (kHz) | at most 40, at most 25 at tt | 21.1 | 17.4 | 27.7 | 26.0 | schematic | met |
 | bb_high_edge (MHz) | at least 3 | 8.2 | 9.1 | 8.0 | 7.5 | schematic | met |
-| bias_settle (us) | at most 0.95 | 0.76 | 0.94 | 0.81 | 0.81 | schematic | met |
-| stability_vcm (deg) | at least 45 | 57.0 | 56.5 | 62.8 | 59.5 | extracted core | met |
-| nf_dsb_estimate (dB) | at most 16 | 12.3 | 10.3 | 14.0 | 13.9 | schematic | met |
-| quad: switch_on_resistance (ohm) | at most 180 | 108.5 | 108.4 | 150.9 | 106.4 | extracted quad | met |
-| rccr: iq_phase_difference (deg) | 87 to 93 | 89.99 | 90.46 | 89.46 | 89.48 | extracted RC-CR | met |
-| inject: on_off_ratio (dB) | at least 38 | 48.9 | 45.3 | 43.3 | 50.7 | extracted inject | met |
+| bias_settle (us) | at most 0.95 | 0.80 | 0.81 | 0.80 | 0.83 | schematic | met |
+| stability_vcm (deg) | at least 45 | 47.5 | 47.3 | 65.0 | 50.2 | extracted core | met |
+| nf_dsb_estimate (dB) | at most 16 | 13.2 | 11.2 | 14.9 | 14.9 | schematic | met |
+| quad: switch_on_resistance (ohm) | at most 180 | 63.6 | 50.1 | 79.1 | 73.4 | extracted quad | met |
+| rccr: iq_phase_difference (deg) | 87 to 93 | 89.60 | 90.13 | 89.08 | 89.00 | extracted RC-CR | met |
+| inject: on_off_ratio (dB) | at least 38 | 45.0 | 45.6 | 41.7 | 45.3 | extracted inject | met |
 
 The sequencer's rows are RTL or flow figures that no transistor corner bears on, so they stand
-at tt. The flow's slow and fast views are sky130_fd_sc_hd ss_n40C_1v60 and ff_n40C_1v95; the
-worst setup path is at the slow view and the worst hold path at the fast one. The rows from
-gate_peak down to nf_dsb_estimate are the project's own, from the design review
-(doc/design_review.rst), and the last three belong to the drawn blocks' own configurations.
-Every open row stands in `signoff/pending` with its reason, and `doc/failures.md` keeps each
-failure met on the way, with its cause and fix. The four planted faults are caught: the feedback
-capacitors of bb_fb a tenth of their width miss bb_high_edge, the RC-CR's Q-arm resistors at half
-length miss loopback_phase (the model), the rising edge of test_mode alone rerunning the settle
-fails sequencer_bench, and the quad's m3 drains on the wrong track fail LVS.
+at tt. The flow's slow and fast views are sky130_fd_sc_hd ss_n40C_1v60 and ff_n40C_1v95. The rows
+from gate_peak down to nf_dsb_estimate are the project's own, from the design reviews
+(doc/design_review.rst), and the last three belong to the drawn blocks' own configurations. Every
+open row stands in `signoff/pending` with its reason, and `doc/failures.md` keeps each failure
+met on the way. The four planted faults of demod and the quad's layout fault were caught in the
+same run: bb_fb's feedback capacitors at a tenth of their width miss bb_high_edge (0.96 MHz),
+the RC-CR's Q-arm resistors at half length miss loopback_phase in the model (2.22 dB at ss_cold),
+the I channel's OTA bias left open misses loopback_channel_gain (-9.56 dB at ss_cold), the rising edge of test_mode
+alone rerunning the settle fails sequencer_bench (4498 failures), and the quad's m3 drains on the
+wrong track fail LVS.
 
-bias_settle holds at ss_cold by 8 ns only, and the I/Q phase in mismatch at ss_cold by 0.51
-degrees. blocker_drop is unmet at every corner. Its analysis is doc/carrier_analysis.md and its
-attempts are in doc/failures.md. The coupling MIM of the injection was retrimmed in this version
-(4.44 to 4.64 um squares), which moved the transistor loopback from -0.63 to -0.07 dB to the
--0.29 to +0.43 dB above; the model had shown that over the tag phase the old trim reached
--1.11 dB at ss_cold. The datasheet is doc/datasheet.md.
-
-Figures that the same run printed with no row of their own:
+blocker_drop is unmet at every corner. Its analysis, the bound on the gate swing and the candidate
+table are in doc/carrier_analysis.md, and this pass's three recorded attempts in doc/failures.md.
+Most of the drop is an I/Q split that the carrier makes, not a loss of the wanted sideband: of the
+complex output I + jQ, the wanted component falls 0.79, 0.51, 1.20 and 1.15 dB at tt, ss_cold,
+ss_hot and ff_hot (wanted_drop_db), while the image rises from -12.3 to +9.2 dB of gain at tt.
+The figures printed beside the rows, from the same run:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | baseband input noise at 2 MHz, .noise (nV/rtHz) | 3.81 | 2.90 | 4.62 | 4.75 |
-| noise of the switch path, two switches in series (nV/rtHz) | 1.75 | 1.53 | 2.27 | 1.90 |
-| baseband gain at 2 MHz (dB) | 21.69 | 21.62 | 21.67 | 21.70 |
-| OTA supply (mA, each) | 0.652 | 0.634 | 0.648 | 0.665 |
-| vb_lo, vcm_rf (V) | 1.070, 0.469 | 1.095, 0.399 | 0.915, 0.301 | 0.992, 0.491 |
-| LO swing at the I and Q gates, peak to peak (V) | 1.12, 1.29 | 0.96, 1.40 | 1.33, 1.18 | 1.32, 1.18 |
-| switch conduction angle (deg) | 179 | 178 | 180 | 180 |
-| model gain I, Q (dB) | 27.89, 28.19 | 26.87, 27.68 | 28.33, 28.14 | 28.64, 28.45 |
-| transistor gain I, Q (dB) | 27.84, 28.17 | 26.74, 27.61 | 28.27, 28.11 | 28.62, 28.44 |
-| model loopback error over tag phase (dB) | 0.11 to 0.44 | -0.71 to 0.16 | 0.17 to 0.39 | 0.49 to 0.70 |
-| injection angle from the I axis, loopback bench (deg) | 87.1 | 86.5 | 88.5 | 82.0 |
+| noise of the switch path, two switches in series (nV/rtHz) | 1.50 | 1.31 | 1.94 | 1.63 |
+| vb_lo, vcm_rf (V) | 0.894, 0.311 | 0.917, 0.244 | 0.763, 0.140 | 0.827, 0.322 |
+| LO swing at the I and Q gates, peak to peak (V) | 1.29, 1.35 | 1.14, 1.50 | 1.46, 1.16 | 1.47, 1.18 |
+| switch conduction angle, I/Q overlap (deg) | 181, 91 | 181, 91 | 182, 90 | 182, 91 |
+| model gain I, Q (dB) | 26.54, 26.66 | 25.00, 25.77 | 26.85, 26.33 | 27.35, 26.83 |
+| transistor gain I, Q (dB) | 26.50, 26.66 | 24.90, 25.76 | 26.82, 26.33 | 27.34, 26.83 |
+| blocker drop, carrier at I, at Q, at the model's worst phase off them (dB) | 1.78, 1.63, 1.69 | 0.75, 2.15, 1.50 | 1.97, 1.42, 1.87 | 2.02, 1.62, 2.08 |
+| model loopback error over tag phase (dB) | -0.16 to 0.02 | -0.57 to 0.25 | -0.02 to 0.50 | -0.27 to 0.25 |
+| injection angles from the I axis, Q path and I path (deg) | 80.0, 17.5 | 78.2, 33.9 | 80.2, 3.7 | 83.3, 0.2 |
 
 The project row nf_dsb_estimate carries the 50 ohm source at 290 K in both sidebands to the mix
-nodes with a fixed 4.4 dB, under the lowest conversion of the run, and adds the baseband's input
-noise and the noise of two switches in series at the corner's temperature. The model's
-noise_figure row takes the conversion from block runs at each corner and the switches' noise
-through their time-varying conductance, and reads 1 to 1.8 dB lower. Both are estimates from
-`.noise`, since ngspice has no periodic noise analysis.
+nodes with a fixed 3.2 dB, under the lowest conversion of the run (tone gain less baseband gain,
+3.29 dB at ss_cold), and adds the baseband's input noise and the noise of two switches in series
+at the corner's temperature. The model's noise_figure row takes the conversion from block runs at
+each corner and reads 0.3 to 1.5 dB lower. Both are estimates from `.noise`, since ngspice has no
+periodic noise analysis.
 
 The drawn core (`make picture`), with the two quads, the RC-CR network and the injection pair:
 
@@ -249,19 +252,22 @@ ss_100C_1v60). The flow's `make lvs` is not run, as it fails as installed.
 
 ## Recorded runs on transistors
 
-These two were run on the first cut, before the later baseband and bias changes.
+The tone bench's deck from `make check` on 16deb77 at tt, run again with the maximum step changed
+(a copy of signoff's run deck for each step, with its start-up file; a step of exactly 20 ps
+stops ngspice with "timestep too small" at the clock's fall at 93.75 ns, so 19.9 ps stands for it):
 
-The tone bench at typical with a maximum step of 60 ps and of 19.9 ps (`make step-check`; a
-step of exactly 20 ps stops ngspice with "timestep too small" at the clock's fall at 93.75 ns):
+| Figure | 19.9 ps | 60 ps | 80 ps | 100 ps |
+|---|---|---|---|---|
+| gain I (dB) | 26.488 | 26.496 | 26.511 | 26.567 |
+| gain Q (dB) | 26.631 | 26.664 | 26.699 | 26.781 |
+| phase error (deg) | 0.707 | 0.700 | 0.723 | 0.670 |
+| gate peak (V) | 1.563 | 1.563 | 1.560 | 1.556 |
+| run time alone on the machine (s) | 356 | 121 | 105 | 90 |
 
-| Figure | 60 ps | 19.9 ps | Difference |
-|---|---|---|---|
-| gain I (dB) | 27.513 | 27.525 | -0.012 |
-| gain Q (dB) | 27.546 | 27.540 | +0.006 |
-| phase error (deg) | 0.387 | 0.410 | -0.024 |
-| gate peak (V) | 1.726 | 1.724 | +0.002 |
+60 ps stays within 0.05 dB and 0.2 degrees of 19.9 ps, and 80 ps does not (0.068 dB on Q), so the
+benches keep the 60 ps step. `make step-check` runs the same comparison of 60 and 19.9 ps.
 
-So the benches keep the 60 ps step.
+The sweep below was run on the first cut, before the later baseband, bias and LO changes.
 
 The conduction-angle sweep at typical (`make sweep-angle`), which sets the offset resistor roff
 between the replica's gate and vb_lo. The string's total length is held, so vcm_rf stays put:
@@ -278,7 +284,9 @@ smallest offset, 2.2 squares (about 22 mV).
 
 ### Carrier sweep
 
-The blocker bench at its two worst corners over the levers of the carrier analysis
+This sweep was run before the LO redesign (20 um switches with the high-impedance RC-CR); the
+present circuit's levers are the carrier study of doc/carrier_analysis.md. The blocker bench at
+its two worst corners over the levers of the carrier analysis
 (doc/carrier_analysis.md), each on an edited copy of the project (`make sweep-carrier`). Each cell
 gives the worst channel with the carrier aligned with I, then with Q. The reference gain is the
 run without carrier at ss_cold. The first nine rows come from the whole sweep on the circuit before
@@ -363,7 +371,7 @@ yet. The bias settles in 1.206 us at that crossing and 0.967 us at tt with res h
 
 ### Blocker in mismatch
 
-The blocker bench over ten mismatch samples at ss_cold, its worst corner (`make
+Run before the LO redesign and not run again. The blocker bench over ten mismatch samples at ss_cold, its worst corner (`make
 blocker-mismatch`, 46 min 41 s beside other runs; the target exits non-zero because the rows
 miss). The nominal run gave 2.65 dB.
 
@@ -398,8 +406,8 @@ make test      # tests of the measurement scripts, the model, the sequencer benc
 from layout/core.py), `make sim` runs the tone bench at typical and prints its figures, and
 `.ci/run` does all of it from a clean clone. `make logic-bench` and `make flow` run the
 sequencer's bench and flow alone. The recorded runs outside CI are `make model-records`,
-`make sequence`, `make step-check`, `make sweep-angle`, `make sweep-carrier`, `make crossings`
-and `make blocker-mismatch`. `make plots` draws the datasheet's plots from `make model-records`
+`make carrier-study`, `make lo-power`, `make pins`, `make sequence`, `make step-check`,
+`make sweep-angle`, `make sweep-carrier`, `make crossings` and `make blocker-mismatch`. `make plots` draws the datasheet's plots from `make model-records`
 and `make check`, and `make picture` renders doc/core.png.
 
 Bench times at tt, read from the run folders of the `make check` of the results, on the 8-core
@@ -432,8 +440,8 @@ changes only this README.
 | `cells/` | one subcircuit per block: mixer_quad, lo_rccr, inject, bb_fb, bb_ota, bias_gen, and demod above them |
 | `layout/` | core.py, the klayout.db script that draws mixer_quad, lo_rccr and inject |
 | `logic/` | rx_seq.sv, the co-simulation wrapper, the self-checking bench and the reset test with bench.py that runs them, and the OpenROAD flow (flow/ and flow.py) |
-| `model/` | the chain's model (demod_model.py), its bench (bench.py), the carrier model and its record bench, and records.py |
-| `benches/` | ngspice decks, the model's block decks (model_*.sp), the shared bench networks, chain.py (benches of several transients), runner.py (the ngspice runs that chain.py and the model share), measure.py (the fits), sweep.py and crossings.py (recorded runs), mismatch.toml (the blocker mismatch run) and records.toml (the carrier record) |
+| `model/` | the chain's model (demod_model.py), its bench (bench.py), the carrier model and its record bench, the LO network from the bench source to the gates (lo_network.py), the carrier study of candidate LO paths and biases (carrier_study.py), and records.py |
+| `benches/` | ngspice decks, the model's block decks (model_*.sp), the shared bench networks, chain.py (benches of several transients), runner.py (the ngspice runs that chain.py and the model share), measure.py (the fits), sweep.py and crossings.py (recorded runs), mismatch.toml (the blocker mismatch run), lo_power.sp and pins.sp (where the LO power goes, and the pins' levels and protection), and records.toml (the carrier record, the carrier study, the LO power and the pins) |
 | `signoff/` | demod.toml, quad.toml, rccr.toml, inject.toml, the locked demod.limits.toml and the pending list |
 | `tests/` | tests of measure.py, the model and its bench, the sequencer bench and the flow script; `tests/cases/` holds the decks that they run, `tests/faults/` the planted faults |
 | `doc/` | datasheet, design review table, design failures, the carrier analysis, plots.py and the plots it draws, and the drawn core's picture |

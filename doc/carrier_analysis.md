@@ -2,61 +2,114 @@
 
 The reader's own carrier arrives at the LO frequency, so each quad turns it into DC plus
 components at 2 fLO. The quad whose LO is in phase with the carrier (aligned) takes the DC, and
-the one in quadrature sees the carrier peak at its commutation instants. This note gives the
-figures that set the gain drop on the present circuit and the order in which they act.
+the one in quadrature sees the carrier peak at its commutation instants, where both of its
+switch pairs conduct. The carrier's swing at the RF pins then moves those switches' conductance
+as much as the LO does, and the channel in quadrature loses gain while the aligned one holds or
+gains. This note gives the figures that set the drop on the present circuit, the bound on the
+lever that matters, and the candidates and attempts of the second pass.
 
-## Figures at ss_cold
+## What the drop is
 
-ss_cold (ss, 1.62 V, -40 C, res and cap high) is the corner where the weak RC-CR arm swings
-least. The figures come from the blocker bench's own decks at ss_cold (header, netlist and
-sources as `signoff sim signoff/demod.toml blocker --corner ss_cold` writes them), run again with
-probes on the RF pins, gates and mix nodes, over the last 0.3 us of the run. They were run
-before the CMFB degeneration of bb_ota was halved; `make check` on the committed circuit gives
-the same drops at ss_cold (1.76 and 2.65 dB). "Carrier on Q"
-is the run that aligns the carrier with the Q phase, so the I quad is in quadrature with it.
+The blocker bench (`make check` on 16deb77, the drawn core extracted) fits each run's I and Q as
+one complex tone. Against the run without carrier the wanted component of I + jQ falls 0.79,
+0.51, 1.20 and 1.15 dB at tt, ss_cold, ss_hot and ff_hot, while the worse channel falls 1.78,
+2.15, 1.97 and 2.08 dB. The rest is an image that the carrier makes: at tt it rises from -12.3 dB
+of gain without carrier to +7.4 to +9.2 dB under the -5 dBm carrier. The drop is thus mostly an
+I/Q split, and it lands on the quad in quadrature with the carrier. At ss_cold, where the RC-CR's
+I arm is the weaker (res and cap high), the carrier aligned with Q costs 2.15 dB and aligned with I
+0.75 dB; at the hot corners, where the Q arm is the weaker, the carrier aligned with I costs the
+most (1.97 and 2.02 dB).
 
-| Figure | No carrier | Carrier on I | Carrier on Q |
-|---|---|---|---|
-| RF pin about vcm_rf, highest and lowest (V) | +0.005, -0.005 | +0.36, -0.18 | +0.32, -0.18 |
-| RF differential peak (V) | 0.009 | 0.53 | 0.50 |
-| I gate swing about vb_lo, + and - (V) | 0.47, 0.49 | 0.49, 0.47 | 0.46, 0.50 |
-| Q gate swing about vb_lo, + and - (V) | 0.69, 0.71 | 0.68, 0.71 | 0.70, 0.70 |
-| I mix-node common mode less vcm_rf (mV) | -0.1 | +29.8 | -51.7 |
-| Q mix-node common mode less vcm_rf (mV) | 0.0 | -41.1 | +36.0 |
-| I, Q mix-node difference, peak to peak (mV) | 8.1, 13.0 | 10.2, 21.7 | 15.6, 17.9 |
-| I, Q OTA input difference, peak to peak (mV) | 2.4, 2.2 | 4.9, 11.8 | 10.0, 6.2 |
-| Gain drop, worst channel (dB) | | 1.76 | 2.65 |
+## The bound on the gate swing
 
-vb_lo sits at 1.094 V and vcm_rf at 0.398 V in all three runs, so the switches rest 0.70 V above
-their sources, the Vgs of the replica at 20 uA less 22 mV.
+The lever is the swing of the weaker arm. The RC-CR burns the LO power in its resistors, so the
+swing is bounded by that power and by the capacitance C_g that each gate node carries. With the Q
+arm's series capacitor C_s = C_g / x and R = 1 / (w C_s), the four arm halves burn
 
-## What sets the drop
+    P = (x + 2 + 2/x) w C_g Vg^2,
 
-- **The mix node is a short at 2 fLO.** Across each quad's outputs sit the 14 pF differential
-  hold, the two 8 pF common-mode holds (4 pF differential) and the input capacitors into the OTA.
-  From the capacitor values (not simulated) that is about 19 pF, or 4.5 ohm at 1.83 GHz.
-- **So the carrier's current flows through the switches.** The RF bias resistors (5 kohm per
-  side) are far above the switch path, so the RF pins carry the carrier at the level that the
-  switches' resistance, in series with a near short, gives it: 0.50 V differential peak at
-  ss_cold, where the quad's on-resistance row reads 108 ohm per switch.
-- **The carrier's RF swing is of the order of the weak gate swing.** Each RF pin moves 0.18 V
-  below and 0.32 to 0.36 V above vcm_rf, against 0.46 to 0.50 V of swing on the I gates. The
-  switches' conductance is then set by the carrier as much as by the LO, and the wanted sideband
-  is compressed and partly folded into its image, which is what the fits of the first cut showed.
-- **The quad in quadrature loses its common mode.** Rectification pulls its mix nodes 41 to 52 mV
-  below vcm_rf and pushes the aligned quad's 30 to 36 mV above. The first cut held that common
-  mode by nothing, and it decided between a 1 to 2 dB state and a 6 to 8 dB state of the channel.
-  The common-mode holds, the 10 kohm ties to vcm_rf and the vcm_rf buffer removed the second
-  state: the four corners now give 2.50 to 2.65 dB.
-- **The OTA is not the limit.** The 2 fLO ripple at its inputs is 5 to 12 mV peak to peak here,
-  and at tt a copy with no differential hold (18.8 mV of ripple) lost 2.47 dB against 2.58 dB as
-  built.
+least at x = sqrt(2), and the LO pins swing Vg sqrt(1 + (1 + x)^2). `model/lo_network.py` carries
+the whole path from the bench source (+4 dBm from 50 ohm, the 1:4 balun, the Q-30 L-match, the
+Q-20 pads and the protection diodes) to the gates, and its test holds it to the bound with a
+lossless path. On the present circuit at tt (`make lo-power`) the LO deck's quads load each gate
+node with 70 fF, the injection's branch with 7.8 fF, and the estimated gate lines with 15 fF,
+beside the RC-CR's own parasitics; of 2.46 mW that the source delivers, 1.37 mW reaches the RC-CR
+and 0.12 mW the injection's pin branches, and the gates swing 0.65 V (I) and 0.67 V (Q) about
+vb_lo. The carrier model puts 1 dB at about 1.4 to
+1.5 times the weak arm's swing, so C_g/P would have to fall about twofold.
 
-## Levers
+Two things cap the swing besides the power:
 
-The drop follows the carrier's RF swing against the gate overdrive. The RF swing is the carrier
-current times the switch resistance, and it can only fall with wider switches, which load the
-RC-CR and cut the gate swing, or with a lower RF impedance, which costs gain about one for one.
-The gate swing at the weak arm is set by the LO power that the RC-CR dissipates. The recorded
-sweep (`make sweep-carrier`, README) runs the levers at ss_cold and ff_hot, with the carrier
-aligned with I and with Q.
+- **The gate peak at ss_cold.** vb_lo plus the strong arm's swing must stay under 1.95 V, with
+  the LO 1 dB high. At ss_cold vb_lo is 0.917 V and the RC-CR's arms part by 2.4 dB (wRC moves
+  with res and cap high), so the strong Q arm swings 0.75 V where the weak I arm swings 0.57 V.
+  The strong arm can then grow by about 1.2 times before the gate peak reaches 1.95 V with the LO
+  1 dB high, which caps the weak arm as well. Overdrive from a higher vb_lo takes from the same
+  budget.
+- **Wiring.** With narrower switches the gate node's wiring dominates. At 15 um the extracted
+  quad carries about 20 fF on each gate net, the RC-CR about 12 fF, and the estimated lines 15 fF,
+  beside about 36 fF of switch, so 25 % less switch bought only 10 to 13 % more swing.
+
+## Candidates on the model
+
+`model/carrier_study.py` scales the measured gates by the swing ratio that the LO network model
+gives each candidate (each with its own best L-match), moves the RF common mode and the gate DC,
+scales the switch table with the width, and runs the carrier model's harmonic balance over eight
+carrier phases at -5 dBm. Figures from `make carrier-study` on commit ed8f6c1 (the block runs of
+each corner on the present circuit; the figures were read from the command logs). Swing is the
+weak arm's against the present circuit; the drop is the worst over the phases; gain is the lowest
+channel over the corners; NF is the model's DSB estimate; the last two columns are the highest
+gate over its lower terminal under the carrier and the gate peak with the LO 1 dB high.
+
+| Candidate | Swing | Drop tt / ss_cold / ss_hot / ff_hot (dB) | Wanted drop (dB) | Gain (dB) | NF (dB) | Gate over channel (V) | Gate peak, LO +1 dB (V) |
+|---|---|---|---|---|---|---|---|
+| present | 1.00 | 1.83 / 1.92 / 1.68 / 2.34 | 1.43 | 25.1 | 13.8 | 1.58 | 1.75 |
+| no standing load from the injection | 1.07 | 1.60 / 1.65 / 1.47 / 2.07 | 1.17 | 24.7 | 14.0 | 1.63 | 1.81 |
+| LO balun 1:8 | 1.04 | 1.71 / 1.76 / 1.53 / 2.17 | 1.25 | 24.9 | 13.9 | 1.60 | 1.79 |
+| 150 fF more protection per LO pin | 0.98 | 1.89 / 2.03 / 1.76 / 2.42 | 1.53 | 25.2 | 13.7 | 1.56 | 1.73 |
+| 15 um switches, x = 1 | 1.14 | 1.51 / 1.65 / 1.42 / 1.94 | 1.20 | 25.6 | 13.4 | 1.69 | 1.87 |
+| 12 um switches, x = 1 | 1.19 | 1.45 / 1.58 / 1.39 / 1.84 | 1.05 | 26.3 | 13.1 | 1.74 | 1.91 |
+| 15 um switches, x = 0.7 | 1.15 | 1.48 / 1.63 / 1.40 / 1.90 | 1.17 | 25.6 | 13.4 | 1.70 | 1.88 |
+| vcm_rf held at 0.15 V | 1.00 | 1.85 / 1.76 / 1.98 / 2.27 | 1.29 | 24.9 | 13.8 | 1.57 | 1.65 |
+| gates 0.1 V higher | 1.00 | 1.28 / 1.27 / 1.27 / 1.84 | 1.08 | 22.8 | 15.5 | 1.65 | 1.85 |
+| 15 um, x = 0.7, vcm_rf 0.15 V, gates 0.1 V higher | 1.13 | 1.12 / 0.96 / 1.25 / 1.44 | 0.79 | 23.5 | 14.7 | 1.75 | 1.86 |
+| 12 um, x = 0.7, vcm_rf 0.15 V, gates 0.1 V higher | 1.18 | 1.12 / 0.97 / 1.26 / 1.41 | 0.74 | 24.4 | 14.2 | 1.80 | 1.90 |
+| 15 um, x = 0.7, vcm_rf 0.15 V, gates 0.15 V higher | 1.13 | 1.02 / 0.79 / 1.18 / 1.30 | 0.75 | 22.6 | 15.4 | 1.79 | 1.91 |
+| 15 um, x = 0.7, vcm_rf 0.15 V, gates 0.1 V higher, no injection load | 1.19 | 1.04 / 0.86 / 1.16 / 1.30 | 0.66 | 23.4 | 14.8 | 1.79 | 1.91 |
+
+Holding vcm_rf low lowers vb_lo with it (the replica stacks on vcm_rf), which frees gate-peak room
+at ss_cold for swing and offset. On the model no candidate meets 1 dB at every corner: the hot
+corners stay at 1.2 to 1.4 dB with every lever combined, and each extra 0.05 V of gate offset
+costs about 1.1 dB of gain and 0.8 dB of noise figure. The project's nf_dsb_estimate row, whose
+conversion constant must sit under the lowest conversion of the run, fails first: gates 0.1 V
+higher take the lowest conversion at ss_cold from 3.3 to about 1.9 dB.
+
+## Attempts on transistors
+
+The combined candidate was built (cells, layout and L-match) in three attempts and run on the
+blocker bench; doc/failures.md gives the sizes. Worst channel over the carrier at I, at Q and at
+the model's worst phase off them, from `signoff sim signoff/demod.toml blocker` on each attempt:
+
+| Attempt | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| redesign before this pass (make check on 429414d) | 1.86 | 1.88 | 1.97 | 2.09 |
+| 1: 15 um, x about 0.6, vcm_rf 0.15 V, gates 70 mV higher | 1.33 | 1.16 | 1.93 | 2.46 |
+| 2: as 1, wRC 1.1 to favour the hot corners' weak arm | 1.09 | 1.39 | 2.55 | 2.19 |
+| 3: as 1, vcm_rf 0.25 V | | | 1.86 | 2.23 |
+| present circuit with protected pads (make check on 16deb77) | 1.78 | 2.15 | 1.97 | 2.08 |
+
+The transistors followed the model at tt and ss_cold but not at the hot corners, where every
+attempt left the drop near 2 dB and a stronger weak arm made ss_hot worse: the aligned quad's
+swing fell with it. The carrier model takes its gates from a run without carrier and its switch
+from DC sweeps, so the carrier's pull on the high-impedance gate nodes is outside it. No attempt
+lowered the worst corner, and the cells stay as they were. The pads' protection diodes (160 fF on
+each RF pin) cost about 0.25 dB at ss_cold.
+
+## Where that leaves the row
+
+blocker_drop stays open at 2.15 dB (ss_cold). Meeting it needs about 1.4 times the weak arm's
+swing with the gate peak held under 1.95 V at ss_cold, which the RC-CR's corner split does not
+allow without a gate drive whose amplitude does not follow res and cap, or a LO path with about
+half the gate-node capacitance per mW. Levers not built: no standing load from the injection
+(about 7 % of swing, with the loopback procedure), a drawn core with shorter gate lines (about
+half of C_g is wiring), and a gate bias that follows each arm's own amplitude.

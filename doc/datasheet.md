@@ -30,8 +30,8 @@ the injection.
 
 | Pin | Direction | Function |
 |---|---|---|
-| rf_p, rf_n | in | RF input from the bond wires, biased on chip at vcm_rf (about 0.3 to 0.5 V) |
-| lo_p, lo_n | in | LO from the off-chip L-match, biased on chip at vb_lo (about 0.9 to 1.1 V) |
+| rf_p, rf_n | in | RF input from the bond wires, biased on chip at vcm_rf (0.14 to 0.32 V over the corners) |
+| lo_p, lo_n | in | LO from the off-chip L-match, biased on chip at vb_lo (0.76 to 0.92 V); swings beyond both rails |
 | bbi_p, bbi_n, bbq_p, bbq_n | out | differential I and Q baseband, common mode at vdd/3, each pin loaded by at most 1 pF |
 | iref | in | 10 uA reference current into the bias tree |
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -51,7 +51,7 @@ to its reset state 3 cycles later.
 
 ## Electrical characteristics
 
-Every figure below comes from one run of the whole sign-off, `make check` on commit 004bfb6, at
+Every figure below comes from one run of the whole sign-off, `make check` on commit 16deb77, at
 four corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high),
 ss_hot (ss, 1.62 V, 85 C, low) and ff_hot (ff, 1.98 V, 85 C, low). The worst figure is the one
 nearest its limit. "Extracted" means the whole chain with the drawn quads, RC-CR and injection
@@ -59,46 +59,72 @@ taken from their layout (capacitance only) and the bias, baseband and OTA as sch
 junction areas and wire loads. "Schematic" means a bench with no drawn block, and "model" the
 Python model with its parameters from block runs at the corner. Gains are the differential
 baseband amplitude at 2 MHz over the available source voltage of the 50 ohm port, with a -40 dBm
-tone 2 MHz above a 915 MHz LO of +4 dBm.
+tone 2 MHz above a 915 MHz LO of +4 dBm. The RF and LO pads carry the protection below.
 
 | Parameter | Limit | Worst | At | Range over corners | Source |
 |---|---|---|---|---|---|
-| Conversion gain, each channel | at least 18 dB | 26.74 dB | ss_cold | 26.74 to 28.44 dB | extracted |
-| I/Q phase error | within 5 deg | 0.36 deg | ss_cold | 0.04 to 0.36 deg | extracted |
-| I/Q phase error, mean +/- 3 sigma of 10 mismatch samples | within 5 deg | 4.49 deg | ss_cold | -3.34 to 4.49 deg (tt and ss_cold) | extracted |
-| Gain drop with a -5 dBm carrier at the LO frequency | at most 1 dB | **2.65 dB, not met** | ss_cold | 2.51 to 2.65 dB | extracted |
-| Gain drop with a 0 dBm carrier (goal) | at most 1 dB | **6.74 dB, not met** | ss_hot | 6.13 to 6.74 dB | extracted |
-| Loopback gain less external-tone gain | within 1 dB | 0.43 dB | ff_hot | -0.29 to 0.43 dB | extracted |
-| Loopback error, worst over 1000 tag phases | at most 1 dB | 0.71 dB | ss_cold | 0.39 to 0.71 dB | model |
-| Model gain less transistor gain, worse channel | within 0.5 dB | 0.13 dB | ss_cold | 0.03 to 0.13 dB | model and extracted |
-| DSB noise figure at 2 MHz, estimate from .noise | at most 16 dB | 12.40 dB | ss_hot | 10.24 to 12.40 dB | model |
-| Wake-up, enable to output common mode within 10 mV, no LO | at most 5 us | 0.82 us | tt | 0.76 to 0.82 us | schematic |
-| Bias settling, vb_lo and vcm_rf within 1 mV of final | at most 0.95 us | 0.94 us | ss_cold | 0.76 to 0.94 us | schematic |
+| Conversion gain, each channel | at least 18 dB | 24.90 dB | ss_cold | 24.90 to 27.34 dB | extracted |
+| I/Q phase error | within 5 deg | 0.95 deg | ss_cold | 0.70 to 0.95 deg | extracted |
+| I/Q phase error, mean +/- 3 sigma of 10 mismatch samples | within 5 deg | 3.51 deg | ss_cold | -1.42 to 3.51 deg (tt and ss_cold) | extracted |
+| Gain drop with a -5 dBm carrier at the LO frequency | at most 1 dB | **2.15 dB, not met** | ss_cold | 1.78 to 2.15 dB | extracted |
+| Gain drop with a 0 dBm carrier (goal) | at most 1 dB | **4.84 dB, not met** | ss_hot | 2.93 to 4.84 dB | extracted |
+| Loopback gain less external-tone gain | within 1 dB | -0.29 dB | ff_hot | -0.29 to 0.15 dB | extracted |
+| Loopback error, worst over 1000 tag phases | at most 1 dB | 0.57 dB | ss_cold | 0.16 to 0.57 dB | model |
+| Model gain less transistor gain, worse channel | within 0.5 dB | 0.09 dB | ss_cold | 0.01 to 0.09 dB | model and extracted |
+| DSB noise figure at 2 MHz, estimate from .noise | at most 16 dB | 13.80 dB | ss_hot | 11.51 to 13.80 dB | model |
+| Wake-up, enable to output common mode within 10 mV, no LO | at most 5 us | 0.88 us | ss_cold | 0.66 to 0.88 us | schematic |
+| Bias settling, vb_lo and vcm_rf within 1 mV of final | at most 0.95 us | 0.83 us | ff_hot | 0.80 to 0.83 us | schematic |
 | Supply current in receive mode | at most 1.5 mA at tt | 1.41 mA | tt | | schematic |
-| Power-down current at 85 C (goal) | at most 1 uA | 0.43 uA | ff_hot | 0.010 to 0.43 uA | schematic |
+| Power-down current at 85 C (goal) | at most 1 uA | 0.51 uA | ff_hot | 0.012 to 0.51 uA | schematic |
 | Baseband -3 dB band, low edge | at most 40 kHz (25 kHz at tt) | 27.7 kHz | ss_hot | 17.4 to 27.7 kHz | schematic |
 | Baseband -3 dB band, high edge | at least 3 MHz | 7.55 MHz | ff_hot | 7.55 to 9.13 MHz | schematic |
 | Phase margin, baseband differential loop | at least 60 deg | 68.3 deg | ss_hot | 68.3 to 79.0 deg | schematic |
 | Phase margin, baseband common-mode loop | at least 45 deg | 74.4 deg | ff_hot | 74.4 to 75.7 deg | schematic |
-| Phase margin, vcm_rf buffer | at least 45 deg | 56.5 deg | ss_cold | 56.5 to 62.8 deg | extracted |
-| Switch gate peak against vss | at most 1.95 V | 1.79 V | ss_cold | 1.56 to 1.79 V | extracted |
-| Switch gate peak against its source or drain | at most 1.95 V | 1.40 V | ss_cold | 1.15 to 1.40 V | extracted |
-| 2 fLO ripple at the OTA gates, -5 dBm carrier | at most 20 mV | 5.2 mV | ss_cold | 4.7 to 5.2 mV | extracted |
+| Phase margin, vcm_rf buffer | at least 45 deg | 47.3 deg | ss_cold | 47.3 to 65.0 deg | extracted |
+| Switch gate peak against vss | at most 1.95 V | 1.66 V | ss_cold | 1.47 to 1.66 V | extracted |
+| Switch gate peak against its source or drain | at most 1.95 V | 1.42 V | ss_cold | 1.22 to 1.42 V | extracted |
+| The same under the -5 dBm carrier | at most 1.95 V | 1.58 V | ss_cold | 1.41 to 1.58 V | extracted |
+| Peak conduction of any pad protection diode, LO and carriers up to 0 dBm | at most 1 uA | 0.042 uA | ss_hot | under 0.001 to 0.042 uA | extracted |
+| 2 fLO ripple at the OTA gates, -5 dBm carrier | at most 20 mV | 6.5 mV | ss_cold | 6.0 to 6.5 mV | extracted |
 | OTA tail headroom | at least 100 mV | 230 mV | ss_cold | 230 to 752 mV | schematic |
 | Least saturation margin of the OTA and CMFB | at least 0 mV | 47.8 mV | ss_hot | 47.8 to 83.3 mV | schematic |
-| Switch on-resistance (quad alone) | at most 180 ohm | 150.9 ohm | ss_hot | 106.4 to 150.9 ohm | extracted quad |
-| RC-CR I/Q phase difference (RC-CR alone) | 87 to 93 deg | 90.46 deg | ss_cold | 89.46 to 90.46 deg | extracted RC-CR |
-| Injection keyed over idle (injection pair alone) | at least 38 dB | 43.3 dB | ss_hot | 43.3 to 50.7 dB | extracted injection |
+| Switch on-resistance (quad alone) | at most 180 ohm | 79.1 ohm | ss_hot | 50.1 to 79.1 ohm | extracted quad |
+| RC-CR I/Q phase difference (RC-CR alone) | 87 to 93 deg | 89.00 deg | ff_hot | 89.00 to 90.13 deg | extracted RC-CR |
+| Injection keyed over idle (injection pair alone) | at least 38 dB | 41.7 dB | ss_hot | 41.7 to 45.6 dB | extracted injection |
 | Sequencer bench failures | 0 | 0 | RTL | | Icarus |
 | Sequencer unknown outputs after reset | 0 | 0 | RTL | | Icarus |
-| Sequencer setup slack, 5% derate | at least 0 ns | 47.17 ns | ss_n40C_1v60 | | OpenROAD flow, OpenSTA |
-| Sequencer hold slack, 5% derate | at least 0 ns | 0.21 ns | ff_n40C_1v95 | | OpenROAD flow, OpenSTA |
+| Sequencer setup slack, 5% derate | at least 0 ns | 47.40 ns | ss_n40C_1v60 | | OpenROAD flow, OpenSTA |
+| Sequencer hold slack, 5% derate | at least 0 ns | 0.20 ns | ff_n40C_1v95 | | OpenROAD flow, OpenSTA |
 | Sequencer routing and DRC violations | 0 | 0 | | | OpenROAD flow, KLayout |
 
 The last three lines of the analog part come from the drawn blocks' own sign-off configurations
 (quad, rccr and inject), run in the same `make check`.
 
+## Pad protection
+
+The RF and LO pins need the protection that a pad ring places, and the benches carry it as kit
+ESD diodes (benches/frontend.inc). Each diode is one 50 um2 finger of
+sky130_fd_pr__diode_pw2nd_05v5_esd (from vss) or pd2nw_05v5_esd (to vdd), which clamps 1.33 A
+(2 kV HBM) at about 2.5 V.
+
+| Pin | Protection | Capacitance at the pin's DC, tt |
+|---|---|---|
+| rf_p, rf_n | one finger from vss and one to vdd | 160 fF |
+| lo_p, lo_n | a stack of four fingers from vss and a stack of four to vdd | 45 fF |
+
+The LO pins swing about 1 V beyond both rails (-0.92 to +2.72 V at tt, up to +3.14 V at ff,
+1.62 V, 85 C with resistors and capacitors high and the LO 1 dB high), so single rail diodes
+would clip the LO every cycle; the stacks conduct under 1 uA there. The LO L-match was tuned for
+the stacks' capacitance (0.414 pF in series per side, 79.8 nH across the pins). Two limits of
+this protection stand open: with the LO running while the receiver is powered down, vb_lo sits
+at vss and the LO pins' vss stacks conduct up to 17 uA, and a stack of four clamps a 1.33 A zap
+at about 10 V, which reaches the switch gates through the RC-CR's capacitors.
+
 ## Typical curves
+
+The curves below were drawn on the circuit before the LO redesign (`make model-records` on
+commit d2a7290, `make check` on 004bfb6), and have not been drawn again on this circuit; the
+table above gives the present figures.
 
 Gain of the worse channel against the carrier at the LO frequency, from the model's carrier record
 at the four corners (`make model-records`). The crosses are the transistor drops of the blocker
@@ -186,27 +212,24 @@ angle is within a few degrees of 90 and mismatch moves it by about as much.
 
 ## Not run or not met
 
-- **The -5 dBm carrier costs 2.51 to 2.65 dB** against the 1 dB limit, and a 0 dBm carrier 6.1 to
-  6.7 dB against the 1 dB goal. The row stays open with its best figure and three recorded
-  attempts (doc/failures.md, doc/carrier_analysis.md). The model gives the same drop with a linear
-  baseband, so it comes from the switches and the mix nodes. 2 dB more LO at the gates took the
-  worst corner to 1.83 dB at a cost of 1.1 dB of gain, and the weak arm's gate swing is the next
-  lever.
-- **The loopback does not test the I channel.** The injection reaches the mixers 82 to 89 degrees
-  from the I axis, so a dead I channel moves G_loop by about 0.01 dB.
+- **The -5 dBm carrier costs 1.78 to 2.15 dB** against the 1 dB limit, and a 0 dBm carrier 2.9 to
+  4.8 dB against the 1 dB goal. The row stays open with its best figure, three recorded attempts
+  of the second pass and the bound on the gate swing (doc/carrier_analysis.md, doc/failures.md).
+  Most of the drop is an I/Q split that the carrier makes: the wanted component of I + jQ falls
+  0.5 to 1.2 dB.
+- **The loopback procedure above describes the single-key injection of an earlier circuit.** The
+  circuit now keys two injection paths in turn (the Q path from ready, then the I path), so the
+  procedure's single window and 6.37 mV constant do not apply; the benches judge each channel
+  with the constants 1.77 mV (Q path) and 1.13 mV (I path). The loopback was not run with the LO
+  away from +4 dBm, so no LO tolerance is given for the test.
+- **Pad protection:** with the LO running in power-down the LO pins' vss stacks conduct up to
+  17 uA, and the LO stacks clamp a zap at about 10 V (section Pad protection).
 - **Crossings of process, supply, temperature and R and C that the four corners leave out** were
-  run outside CI (`make crossings`, README). These miss: the loopback where resistors and
-  capacitors move apart (+1.34 dB at tt and +1.23 dB at ff, 1.98 V, 85 C, resistors low and
-  capacitors high), which the injection's RC replica cannot cancel; the loopback at ff, 1.62 V,
-  85 C with both high (-5.16 dB, cause not found); and the bias settling at two crossings (1.206
-  and 0.967 us against 0.95 us).
-- **Small margins:** bias settling holds at ss_cold by 8 ns, and the I/Q phase in mismatch at
-  ss_cold by 0.51 degrees.
-- **Not run:** the loopback with the LO away from +4 dBm, so no LO tolerance is given for the
-  test; mismatch of the loopback and of the model; a layout of the bias, baseband and OTA blocks
-  (they are simulated as schematics with estimated wire loads); the flow's LVS, which fails as
-  installed; a periodic noise analysis, which ngspice lacks, so every noise figure is an estimate
-  from `.noise`.
-- The model's injection path reads about 0.2 dB above the transistors at ss_hot (model 0.17 to
-  0.39 dB over tag phase, transistors -0.07 dB at their one phase).
+  last run outside CI before the LO redesign (`make crossings`, README), where the loopback missed
+  with resistors and capacitors apart and at ff, 1.62 V, 85 C with both high, and the bias settled
+  late at two crossings; the README gives the figures of the run on this circuit where it was made.
+- **Not run:** mismatch of the loopback and of the model; a layout of the bias, baseband and OTA
+  blocks (they are simulated as schematics with estimated wire loads); the flow's LVS, which fails
+  as installed; a periodic noise analysis, which ngspice lacks, so every noise figure is an
+  estimate from `.noise`.
 - Every open item stands in the project's pending list, which CI prints.

@@ -329,3 +329,22 @@ at the model's worst phase off them.
 - **State:** no attempt lowered the worst corner below the 2.09 dB of the redesign, so the cells
   stay as they were, with the quad entered as drawn. blocker_drop stays in signoff/pending with
   the figures of `make check` on this circuit and these three attempts.
+
+## Bias settling margin
+
+- **What failed:** with the pads protected, `signoff sim signoff/demod.toml wakeup` gave bias
+  settling of 0.823, 0.891, 0.836 and 0.855 us at tt, ss_cold, ss_hot and ff_hot, against 0.95 us
+  and the 0.1 us of margin asked of it.
+- **Cause:** vb_lo and vcm_rf crept to final with a tail of about 0.12 us at ss_cold: vb_lo's
+  0.8 pF, with the LO pins' pads and protection hung on it through the 50 kohm bias resistors,
+  charged through the bias string.
+- **Fix:** vb_lo's capacitor cut to 0.3 pF. The same runs gave 0.797, 0.811, 0.803 and 0.833 us,
+  the supply unchanged, and the tone, blocker and stability benches of `make check` on 16deb77
+  kept every row that the capacitor bears on (vcm_rf loop margin 47.3 degrees or more).
+
+## The noise estimate's conversion
+
+- **What failed:** nf_dsb_estimate carried the source with 4.4 dB of conversion, set on an
+  earlier circuit, while the redesigned LO path converts only 3.29 dB at ss_cold (tone gain
+  24.90 dB less baseband gain 21.62 dB in `make check`), so the estimate read low.
+- **Fix:** the constant is 3.2 dB; the row reads 11.2 to 14.9 dB.

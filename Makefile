@@ -46,7 +46,7 @@ lo-power: all
 	signoff sim benches/records.toml lo_power --corner tt --out build/lo_power
 
 pins: all
-	signoff sim benches/records.toml pins --corner ff_hot_1v62_rhigh_chigh,ff_hot,ss_hot --out build/pins
+	signoff sim benches/records.toml pins --corner ff_hot_1v62_rhigh_chigh,$(subst $(space),$(comma),$(CORNERS)) --out build/pins
 
 sweep-angle: all
 	$(PYTHON) benches/sweep.py angle

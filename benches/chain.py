@@ -109,12 +109,14 @@ def loopback():
 
 # PINS
 PIN_FIGURES = ("lo_p_min", "lo_p_max", "lo_n_min", "lo_n_max", "rf_p_min", "rf_p_max", "rf_n_min", "rf_n_max",
-               "vb_lo_v", "vcm_rf_v", "swing_i", "swing_q", "rf_peak_ua", "lo_peak_ua", "lo_peak_pd_ua")
+               "vb_lo_v", "vcm_rf_v", "swing_i", "swing_q", "gate_peak_v", "gate_over_channel_v", "rf_peak_ua",
+               "lo_peak_ua", "lo_peak_pd_ua")
 
 
 def pins(lo_db="0"):
-    """LO and RF pin levels and protection diode conduction with the 0 dBm carrier and the LO
-    lo_db above its +4 dBm, once the bias has settled."""
+    """LO and RF pin levels, gate peaks and protection diode conduction with the 0 dBm carrier and
+    the LO lo_db above its +4 dBm, once the bias has settled, and the LO pins' conduction in
+    power-down before it."""
     try:
         v_lo = 10 ** (float(lo_db) / 20)
     except ValueError:

@@ -12,6 +12,7 @@ set num_threads=1
 set xtrtol=7
 save v(lo_p) v(lo_n) v(rf_p) v(rf_n) v(vdd) v(lm_p) v(lm_n) i(lsh)
 + v(xdut.li_p) v(xdut.li_n) v(xdut.lq_p) v(xdut.lq_n) v(xdut.vb_lo) v(xdut.vcm_rf)
++ v(xdut.mi_p) v(xdut.mi_n) v(xdut.mq_p) v(xdut.mq_n)
 
 * PROTECTION DIODES
 * id carries the junction's charging current as well, so conduction is id less capcur
@@ -45,6 +46,22 @@ meas tran rf_n_min min v(rf_n) from=$t_from to=$t_stop
 meas tran vdd_v avg v(vdd) from=$t_from to=$t_stop
 meas tran vb_lo_v avg v(xdut.vb_lo) from=$t_from to=$t_stop
 meas tran vcm_rf_v avg v(xdut.vcm_rf) from=$t_from to=$t_stop
+
+* GATE PEAKS
+* against vss, and against the lower of each switch's two terminals
+let low_i = (v(rf_p) + v(rf_n) - abs(v(rf_p) - v(rf_n))) / 2
+let low_mi = (v(xdut.mi_p) + v(xdut.mi_n) - abs(v(xdut.mi_p) - v(xdut.mi_n))) / 2
+let low_mq = (v(xdut.mq_p) + v(xdut.mq_n) - abs(v(xdut.mq_p) - v(xdut.mq_n))) / 2
+let low_ti = (low_i + low_mi - abs(low_i - low_mi)) / 2
+let low_tq = (low_i + low_mq - abs(low_i - low_mq)) / 2
+let top_i = (v(xdut.li_p) + v(xdut.li_n) + abs(v(xdut.li_p) - v(xdut.li_n))) / 2
+let top_q = (v(xdut.lq_p) + v(xdut.lq_n) + abs(v(xdut.lq_p) - v(xdut.lq_n))) / 2
+let top = (top_i + top_q + abs(top_i - top_q)) / 2
+let over_i = top_i - low_ti
+let over_q = top_q - low_tq
+let over = (over_i + over_q + abs(over_i - over_q)) / 2
+meas tran gate_peak_v max top from=$t_from to=$t_stop
+meas tran gate_over_channel_v max over from=$t_from to=$t_stop
 
 * GATE SWINGS
 meas tran swing_i pp v(xdut.li_p) from=$t_from to=$t_stop

@@ -332,16 +332,16 @@ this pass name their run; "make check" is the run on commit 16deb77.
        and one to vdd on each RF pin, stacks of four to each rail on each LO pin; the L-match was
        tuned again for their 45 fF per LO pin. A row holds the peak conduction of any diode under
        1 uA once the bias has settled
-     - esd_peak at every corner (blocker bench, all runs, the 0 dBm ones included); benches/pins.sp
-       at ff, 1.62 V, 85 C, res and cap high with the LO 1 dB high (0.77 uA)
+     - esd_peak at every corner (blocker bench, all runs, the 0 dBm ones included); make pins at
+       the corners and at ff, 1.62 V, 85 C, res and cap high with the LO 1 dB high (0.76 uA)
    * - DR15-a
      - with the LO running in power-down vb_lo sits at vss, so the LO pins swing about 1.8 V below
-       it and the vss stacks conduct up to 17 uA (benches/pins.sp, ff, 1.62 V, 85 C, res and cap
-       high, LO 1 dB high)
+       it and the vss stacks conduct up to 9.8 uA (make pins, ff, 1.62 V, 85 C, res and cap high,
+       LO 1 dB high, before enable)
      - moderate
      - not fixed. vb_lo must be held, or left to float so the pins centre between the stacks, in
        power-down; listed in signoff/pending
-     - benches/pins.sp; no row yet
+     - make pins; no row yet
    * - DR15-b
      - a stack of four diodes clamps an ESD zap on an LO pin at about 10 V at 1.33 A, and the LO
        pins reach the switch gates through MIM capacitors, so a zap couples onto thin gate oxide

@@ -328,8 +328,9 @@ makes it worse (3.50 dB). Only the gate swing moves it far: 2 dB more LO takes t
 ### Crossings
 
 Each block's shortest bench at the crossings that the four corners leave out (`make crossings`,
-799 s, on this circuit with the retrimmed coupling MIM). Res and cap are set apart from a header
-of the project's own, since signoff's corners move them together.
+1355 s beside other runs, on commit 1c6a2ea, whose circuits are those of `make check` on 16deb77
+with the pads protected). Res and cap are set apart from a header of the project's own, since
+signoff's corners move them together.
 
 | Crossing | Process | vdd (V) | Temperature (C) | Res | Cap |
 |---|---|---|---|---|---|
@@ -350,24 +351,44 @@ of the project's own, since signoff's corners move them together.
 | baseband.bb_noise_nv |  | 3.105 | 4.878 | 4.708 | 3.789 | 3.867 | 2.959 | 4.653 |
 | stability.pm_diff_deg | at least 60 | 67.98 | 76.02 | 81.42 | 75.98 | 77.24 | 69.14 | 81 |
 | stability.pm_cm_deg | at least 45 | 72.72 | 77.26 | 85.88 | 74.86 | 74.83 | 74.61 | 75.5 |
-| stability.pm_vcm_deg | at least 45 | 61 | 67.21 | 56.58 | 57.4 | 59.09 | 57.53 | 58.67 |
-| wakeup.wake_us | at most 5 | 0.6391 | 0.8944 | 1.275 | 0.9408 | 0.6656 | 0.7973 | 0.7043 |
-| wakeup.bias_us | at most 0.95 | 0.7448 | 0.8271 | **1.206** (missed) | **0.9665** (missed) | 0.798 | 0.8614 | 0.8268 |
-| wakeup.ipd_ua |  | 0.0001569 | 0.2503 | 0.25 | 0.002709 | 0.002709 | 0.0001569 | 0.4271 |
-| quad.ron_ohm | at most 180 | 108.4 | 106.4 | 106.4 | 108.5 | 108.5 | 108.4 | 106.4 |
-| rccr.iq_phase_deg | 87 to 93 | 89.4 | 89.48 | 90.56 | 89.7 | 90.25 | 89.63 | 90.28 |
-| rccr.split_db |  | 1.467 | 0.9539 | -3.794 | -1.215 | -1.044 | -0.9734 | -1.322 |
-| inject.on_off_db | at least 38 | 45.32 | 46.42 | 46.4 | 48.86 | 48.83 | 45.32 | 50.65 |
-| loopback.error_db | -1 to 1 | 0.62 | -0.135 | **-5.158** (missed) | -0.9716 | **1.337** (missed) | -0.8227 | **1.227** (missed) |
+| stability.pm_vcm_deg | at least 45 | 60.46 | 72.47 | 47.18 | 46.84 | 50.86 | 47.12 | 50.33 |
+| wakeup.wake_us | at most 5 | 0.8005 | 0.721 | 1.145 | 0.7734 | 0.9489 | 0.6384 | 0.6681 |
+| wakeup.bias_us | at most 0.95 | 0.7869 | 0.882 | **1.011** (missed) | 0.7662 | 0.8382 | 0.7737 | 0.8298 |
+| wakeup.ipd_ua |  | 0.000187 | 0.2908 | 0.2904 | 0.003124 | 0.003124 | 0.0001869 | 0.5092 |
+| quad.ron_ohm | at most 180 | 51.03 | 67.89 | 72.15 | 63.39 | 62.51 | 50.08 | 73.41 |
+| rccr.iq_phase_deg | 87 to 93 | 88.87 | 89.06 | 90.31 | 89.45 | 89.74 | 89.38 | 89.78 |
+| rccr.split_db |  | 2.374 | 1.829 | -3.001 | -0.3033 | -0.2497 | -0.04079 | -0.5466 |
+| inject.on_off_db | at least 38 | 45.54 | 43.79 | 42.7 | 43.6 | 45.84 | 44.22 | 46.41 |
+| inject.ron_ohm |  | 808.2 | 1050 | 1437 | 1084 | 867.9 | 1000 | 867.4 |
+| inject.vcm_rf_v |  | 0.06035 | 0.2453 | 0.5164 | 0.4247 | 0.1889 | 0.2488 | 0.328 |
+| loopback.error_db | -1 to 1 | 0.1918 | -0.3193 | -0.6851 | **-1.101** (missed) | **1.023** (missed) | -0.7769 | 0.7074 |
+| loopback.channel_error_db | -1 to 1 | 0.5865 | -0.5811 | **-1.091** (missed) | **-2.156** (missed) | **1.578** (missed) | **-1.698** (missed) | **1.225** (missed) |
+| loopback.channel_gain_min_db | at least 19 | 26.16 | 25.49 | 22.91 | 24.35 | 27.26 | 23.79 | 27.53 |
 
 Each bench ran once per crossing with the drawn cells extracted (capacitance only), no mismatch
 and seed 1, and ipd_ua is taken at the crossing's own temperature. The misses stand in
-`signoff/pending`. The loopback where res and cap move apart reads +1.34 dB at tt and +1.23 dB at
-ff_hot with res low and cap high, which the RC replica of DR5 cannot cancel; before the coupling
-MIM was retrimmed the same cases missed on the other side (-1.37 and -1.22 dB with res high and
-cap low), and those now read -0.97 and -0.82 dB. The loopback at ff, 1.62 V and 85 C with res and
-cap high reads -5.16 dB, where the RC-CR's I/Q split reaches -3.79 dB, and its cause is not found
-yet. The bias settles in 1.206 us at that crossing and 0.967 us at tt with res high and cap low.
+`signoff/pending`. The loopback where res and cap move apart reads -1.10 dB at tt with res high
+and cap low and +1.02 dB with res low and cap high, which the RC replica of DR5 cannot cancel, and
+each channel's error spreads further there (-2.16 to +1.58 dB), since the I path is taken from the
+gates and follows the RC-CR's split. At ff, 1.62 V and 85 C with res and cap high the loopback
+now reads -0.69 dB (-5.16 dB on the circuit before the LO redesign), while its worse channel
+reads -1.09 dB where the RC-CR's I/Q split reaches -3.0 dB; the bias settles there in 1.011 us.
+
+The pins record (`make pins` on commit 1c6a2ea with the gate peaks added to the deck) runs the
+chain with the LO 1 dB high and the 0 dBm carrier at the four corners and at that crossing:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff, 1.62 V, 85 C, res and cap high |
+|---|---|---|---|---|---|
+| lo_p, lowest and highest (V) | -1.15, 2.94 | -1.14, 2.99 | -1.23, 2.77 | -1.18, 2.85 | -1.08, 3.13 |
+| rf_p, lowest and highest (V) | 0.05, 0.79 | 0.01, 0.71 | -0.13, 0.61 | 0.05, 0.78 | 0.23, 1.03 |
+| gate peak against vss (V) | 1.64 | 1.74 | 1.59 | 1.65 | 1.88 |
+| gate over the lower terminal (V) | 1.57 | 1.66 | 1.72 | 1.60 | 1.55 |
+| peak diode conduction, RF pins (uA) | 0 | 0 | 0.0011 | 0 | 0 |
+| peak diode conduction, LO pins (uA) | 0.0011 | 0.0000013 | 0.10 | 0.069 | 0.76 |
+| LO pins' conduction in power-down, before enable (uA) | 0.69 | 0.0056 | 6.5 | 7.2 | 9.8 |
+
+Every gate stays under 1.95 V and every diode under 1 uA once the chain is enabled; in
+power-down, with vb_lo at vss, the LO pins' vss stacks conduct up to 9.8 uA (signoff/pending).
 
 ### Blocker in mismatch
 

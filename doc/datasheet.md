@@ -112,12 +112,12 @@ sky130_fd_pr__diode_pw2nd_05v5_esd (from vss) or pd2nw_05v5_esd (to vdd), which 
 | rf_p, rf_n | one finger from vss and one to vdd | 160 fF |
 | lo_p, lo_n | a stack of four fingers from vss and a stack of four to vdd | 45 fF |
 
-The LO pins swing about 1 V beyond both rails (-0.92 to +2.72 V at tt, up to +3.14 V at ff,
-1.62 V, 85 C with resistors and capacitors high and the LO 1 dB high), so single rail diodes
-would clip the LO every cycle; the stacks conduct under 1 uA there. The LO L-match was tuned for
+The LO pins swing about 1 V beyond both rails (-1.15 to +2.94 V at tt with the LO 1 dB high, up
+to +3.13 V at ff, 1.62 V, 85 C with resistors and capacitors high), so single rail diodes would
+clip the LO every cycle; the stacks conduct at most 0.76 uA there (`make pins`). The LO L-match was tuned for
 the stacks' capacitance (0.414 pF in series per side, 79.8 nH across the pins). Two limits of
 this protection stand open: with the LO running while the receiver is powered down, vb_lo sits
-at vss and the LO pins' vss stacks conduct up to 17 uA, and a stack of four clamps a 1.33 A zap
+at vss and the LO pins' vss stacks conduct up to 9.8 uA, and a stack of four clamps a 1.33 A zap
 at about 10 V, which reaches the switch gates through the RC-CR's capacitors.
 
 ## Typical curves
@@ -223,11 +223,12 @@ angle is within a few degrees of 90 and mismatch moves it by about as much.
   with the constants 1.77 mV (Q path) and 1.13 mV (I path). The loopback was not run with the LO
   away from +4 dBm, so no LO tolerance is given for the test.
 - **Pad protection:** with the LO running in power-down the LO pins' vss stacks conduct up to
-  17 uA, and the LO stacks clamp a zap at about 10 V (section Pad protection).
+  9.8 uA, and the LO stacks clamp a zap at about 10 V (section Pad protection).
 - **Crossings of process, supply, temperature and R and C that the four corners leave out** were
-  last run outside CI before the LO redesign (`make crossings`, README), where the loopback missed
-  with resistors and capacitors apart and at ff, 1.62 V, 85 C with both high, and the bias settled
-  late at two crossings; the README gives the figures of the run on this circuit where it was made.
+  run outside CI (`make crossings` on 1c6a2ea, README). These miss: the loopback where resistors
+  and capacitors move apart (-1.10 and +1.02 dB at tt, each channel -2.16 to +1.58 dB), which the
+  injection's RC replica cannot cancel; the worse channel's loopback at ff, 1.62 V, 85 C with both
+  high (-1.09 dB); and the bias settling at that crossing (1.011 us against 0.95 us).
 - **Not run:** mismatch of the loopback and of the model; a layout of the bias, baseband and OTA
   blocks (they are simulated as schematics with estimated wire loads); the flow's LVS, which fails
   as installed; a periodic noise analysis, which ngspice lacks, so every noise figure is an

@@ -388,3 +388,31 @@ this pass name their run; "make check" is the run on commit 16deb77.
      - moderate
      - the constant is 3.2 dB
      - baseband bench: nf_dsb_estimate at every corner
+   * - DR18
+     - the schematic quad (three 6.67 um fingers per switch) and the drawing (six 3.33 um fingers)
+       disagree: the finger width sets the model bin, and the review's runs put about 1 dB of gain
+       between them
+     - moderate
+     - mixer_quad is entered as drawn, six fingers of 3.33 um with the drawing's strip areas; the
+       quad bench gives the drawing's on-resistance within 0.6 % at every corner on the schematic
+       (three 6.67 um fingers read 2.6 % low at tt). The chain's gain with the schematic quad was
+       not run, since the chain simulates the drawing
+     - quad: switch_on_resistance on the drawing; LVS
+   * - DR19
+     - benches/chain.py and the model import each other through sys.path and a sys.modules patch
+     - minor
+     - benches/runner.py holds the ngspice runs, the parallel runner and the injection constants,
+       and both sides import it
+     - tests/test_model_bench.py (one runner on both sides, the script without a run folder)
+   * - DR20
+     - signoff/pending, the carrier analysis, the design failures, README and datasheet quoted the
+       figures of the circuit before the LO redesign, and MR2 cited lines that the table lacks
+     - minor
+     - each now names the run and commit of its figures; MR2 names the two-path injection
+     - this table; README and datasheet
+   * - DR21
+     - bias settling held only 0.09 us of margin, and 0.06 us once the pads carried protection
+     - moderate
+     - vb_lo's capacitor is 0.3 pF (doc/failures.md): 0.80 to 0.83 us at the corners
+     - bias_settle at every corner; make crossings (1.011 us at ff, 1.62 V, 85 C, res and cap
+       high, pending)

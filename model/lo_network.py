@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -208,6 +208,3 @@ def matched(drive):
         span /= 3
     return best
 
-
-def scaled(drive, **changes):
-    return replace(drive, **changes)

@@ -416,3 +416,12 @@ this pass name their run; "make check" is the run on commit 16deb77.
      - vb_lo's capacitor is 0.3 pF (doc/failures.md): 0.80 to 0.83 us at the corners
      - bias_settle at every corner; make crossings (1.011 us at ff, 1.62 V, 85 C, res and cap
        high, pending)
+   * - DR22
+     - the blocker figure scatters by a few tenths of a dB between runs of the same circuit: at tt
+       a 0.35 degree move of the carrier phase that the model gives took the carrier at Q from
+       1.99 to 2.21 dB and at I from 1.96 to 1.56 dB
+     - moderate
+     - none; the row is open by far more than the scatter, and the analysis states it. Whether the
+       drop is that steep in phase or the runs depend on their numerical history was not
+       separated
+     - blocker bench at every corner (.ci/run on 4167501 against make check on 16deb77)

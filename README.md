@@ -46,10 +46,8 @@ enabled reruns the settle sequence.
 ## Results
 
 The main table is the whole sign-off, `make check` (`signoff run` on each configuration in
-`signoff/`), run on commit 16deb77. demod ended SIGNOFF OPEN with blocker_drop its only miss, and
-quad, rccr and inject ended SIGNOFF PASS. The later commit ed8f6c1 only changed how the blocker
-bench finds the carrier's alignment with I (from the carrier model instead of a transistor run of
-its own) and added recorded runs. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and
+`signoff/`), as `.ci/run` ran it on a clean clone of commit 4167501 with an empty HOME. demod ended
+SIGNOFF OPEN with blocker_drop its only miss, and quad, rccr and inject ended SIGNOFF PASS. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and
 cap high), ss_hot (ss, 1.62 V, 85 C, res and cap low), ff_hot (ff, 1.98 V, 85 C, res and cap low).
 
 The source column says what was simulated. "Extracted core" means the whole chain with the drawn
@@ -65,17 +63,17 @@ bench with the RF or LO pads carries the kit's ESD diodes on them, as a pad ring
 | conv_gain, function_tt (dB, worse channel) | at least 18 | 26.50 | 24.90 | 26.33 | 26.83 | extracted core | met |
 | iq_phase (deg) | within 5 | 0.70 | 0.95 | 0.92 | 0.91 | extracted core | met |
 | iq_phase_mismatch, mean -3 sigma to mean +3 sigma of 10 samples (deg) | within 5 | -0.58 to 1.96 | -1.42 to 3.51 | | | extracted core | met |
-| blocker_drop, -5 dBm carrier (dB) | at most 1 | 1.78 | 2.15 | 1.97 | 2.08 | extracted core | open |
-| blocker_drop_0dbm, stretch (dB) | at most 1 | 3.56 | 2.93 | 4.84 | 4.73 | extracted core | missed |
+| blocker_drop, -5 dBm carrier (dB) | at most 1 | 2.21 | 1.55 | 2.07 | 2.15 | extracted core | open |
+| blocker_drop_0dbm, stretch (dB) | at most 1 | 3.83 | 3.71 | 4.04 | 4.21 | extracted core | missed |
 | loopback error (dB) | within 1 | -0.05 | 0.15 | -0.06 | -0.29 | extracted core | met |
 | wake_up (us) | at most 5 | 0.66 | 0.88 | 0.67 | 0.72 | schematic | met |
 | supply_current (mA) | at most 1.5 at tt | 1.410 | | | | schematic | met |
 | pd_current at 85 C, stretch (uA) | at most 1 | 0.066 | 0.012 | 0.012 | 0.51 | schematic | met |
 | stability_diff (deg) | at least 60 | 76.7 | 71.7 | 68.3 | 79.0 | schematic | met |
 | stability_cm (deg) | at least 45 | 74.7 | 75.7 | 74.8 | 74.4 | schematic | met |
-| model_gain, model less transistors, worse channel (dB) | within 0.5 | 0.04 | 0.09 | 0.04 | 0.01 | model and extracted core | met |
-| noise_figure, DSB at 2 MHz, estimate (dB) | at most 16 | 12.05 | 11.51 | 13.80 | 13.44 | model | met |
-| loopback_phase, worst over 1000 tag phases (dB) | at most 1 | 0.16 | 0.57 | 0.50 | 0.27 | model | met |
+| model_gain, model less transistors, worse channel (dB) | within 0.5 | 0.05 | 0.10 | 0.04 | 0.02 | model and extracted core | met |
+| noise_figure, DSB at 2 MHz, estimate (dB) | at most 16 | 12.04 | 11.51 | 13.79 | 13.44 | model | met |
+| loopback_phase, worst over 1000 tag phases (dB) | at most 1 | 0.17 | 0.58 | 0.49 | 0.28 | model | met |
 | sequencer_bench, failures | 0 | 0 | | | | RTL | met |
 | sequencer_reset, unknown outputs | 0 | 0 | | | | RTL | met |
 | sequencer_setup, worst of slow and fast with 5% derate (ns) | at least 0 | 47.40 | | | | flow | met |
@@ -114,21 +112,26 @@ wrong track fail LVS.
 blocker_drop is unmet at every corner. Its analysis, the bound on the gate swing and the candidate
 table are in doc/carrier_analysis.md, and this pass's three recorded attempts in doc/failures.md.
 Most of the drop is an I/Q split that the carrier makes, not a loss of the wanted sideband: of the
-complex output I + jQ, the wanted component falls 0.79, 0.51, 1.20 and 1.15 dB at tt, ss_cold,
-ss_hot and ff_hot (wanted_drop_db), while the image rises from -12.3 to +9.2 dB of gain at tt.
+complex output I + jQ, the wanted component falls 0.96, 0.38, 1.02 and 1.14 dB at tt, ss_cold,
+ss_hot and ff_hot (wanted_drop_db), while the image rises from -12.3 to +9.5 dB of gain at tt.
+The figure scatters by a few tenths of a dB from run to run of the same circuit: the `make check`
+on 16deb77, whose blocker bench took the carrier's alignment from a transistor run of its own,
+gave 1.78, 2.15, 1.97 and 2.08 dB, and the run of 1c6a2ea's blocker deck at tt, with the phase
+from the model on the LO runs of a 10 ps step, 1.99 dB.
 The figures printed beside the rows, from the same run:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
+| carrier phase of the alignment with I, from the carrier model (deg) | 19.1 | 14.6 | 23.6 | 25.3 |
 | baseband input noise at 2 MHz, .noise (nV/rtHz) | 3.81 | 2.90 | 4.62 | 4.75 |
 | noise of the switch path, two switches in series (nV/rtHz) | 1.50 | 1.31 | 1.94 | 1.63 |
 | vb_lo, vcm_rf (V) | 0.894, 0.311 | 0.917, 0.244 | 0.763, 0.140 | 0.827, 0.322 |
 | LO swing at the I and Q gates, peak to peak (V) | 1.29, 1.35 | 1.14, 1.50 | 1.46, 1.16 | 1.47, 1.18 |
 | switch conduction angle, I/Q overlap (deg) | 181, 91 | 181, 91 | 182, 90 | 182, 91 |
-| model gain I, Q (dB) | 26.54, 26.66 | 25.00, 25.77 | 26.85, 26.33 | 27.35, 26.83 |
+| model gain I, Q (dB) | 26.54, 26.67 | 25.00, 25.78 | 26.86, 26.33 | 27.36, 26.83 |
 | transistor gain I, Q (dB) | 26.50, 26.66 | 24.90, 25.76 | 26.82, 26.33 | 27.34, 26.83 |
-| blocker drop, carrier at I, at Q, at the model's worst phase off them (dB) | 1.78, 1.63, 1.69 | 0.75, 2.15, 1.50 | 1.97, 1.42, 1.87 | 2.02, 1.62, 2.08 |
-| model loopback error over tag phase (dB) | -0.16 to 0.02 | -0.57 to 0.25 | -0.02 to 0.50 | -0.27 to 0.25 |
+| blocker drop, carrier at I, at Q, at the model's worst phase off them (dB) | 1.56, 2.21, 1.65 | 1.54, 1.47, 1.55 | 2.07, 1.52, 1.75 | 2.15, 1.73, 1.94 |
+| model loopback error over tag phase (dB) | -0.17 to 0.02 | -0.58 to 0.25 | -0.03 to 0.49 | -0.28 to 0.24 |
 | injection angles from the I axis, Q path and I path (deg) | 80.0, 17.5 | 78.2, 33.9 | 80.2, 3.7 | 83.3, 0.2 |
 
 The project row nf_dsb_estimate carries the 50 ohm source at 290 K in both sidebands to the mix
@@ -431,28 +434,27 @@ sequencer's bench and flow alone. The recorded runs outside CI are `make model-r
 `make sweep-angle`, `make sweep-carrier`, `make crossings` and `make blocker-mismatch`. `make plots` draws the datasheet's plots from `make model-records`
 and `make check`, and `make picture` renders doc/core.png.
 
-Bench times at tt, read from the run folders of the `make check` of the results, on the 8-core
-machine with the other corners and benches running beside them:
+Bench times at tt, read from the run folders of the `.ci/run` of the results (commit 4167501),
+on the 8-core machine with the other corners and benches running beside them:
 
 | Bench | Runs | Time |
 |---|---|---|
-| tone | 1 transient of 3.7 us at 60 ps | 366 s |
-| blocker | 6 transients, 5 of them at once | 694 s |
-| loopback | 2 transients at once | 186 s |
-| model | 4 block runs and 1 tone transient at once, then the model | 151 s |
-| wakeup | 2 transients (27 C and 85 C) | about 30 s |
-| stability | 1 AC run of the stage copies, the chain and bias_gen alone | about 15 s |
-| baseband | AC, .noise and operating point | about 2 s |
-| logic | Icarus, two benches | 1 s |
-| flow | OpenROAD flow, OpenSTA at two views, KLayout DRC | 61 s |
+| tone | 1 transient of 3.2 us at 60 ps | 588 s |
+| blocker | the carrier model's block runs, then 6 transients at once | 799 s |
+| loopback | 2 transients at once | 303 s |
+| model | 6 block runs and 1 tone transient at once, then the model | 200 s |
+| wakeup | 2 transients (27 C and 85 C) | about 15 s |
+| stability | 1 AC run of the stage copies, the chain and bias_gen alone | about 7 s |
+| baseband | AC, .noise and operating point | about 1 s |
 
-That `make check` took 1494 s in demod's spec group and 208 s for its faults.
-
-The whole of `.ci/run` on a clean clone took 22 min 22 s on commit bb81eb3 (demod's spec group
-1096 s, its faults 218 s) and 28 min 8 s on commit 1c8e2ef (faults 253 s), with an empty HOME and
-nothing else running. Both gave the same figures as that `make check` to the last digit printed,
-and ended with demod SIGNOFF OPEN and quad, rccr and inject SIGNOFF PASS. The commit after 1c8e2ef
-changes only this README.
+The whole of `.ci/run` on a clean clone with an empty HOME took 31 min 31 s on commit 4167501
+(demod's spec group 1432 s, its faults 404 s) and 31 min 53 s on commit e04ba4e (1366 s and
+499 s), over the 30 minutes aimed at. Both ended with demod SIGNOFF OPEN and quad, rccr and inject
+SIGNOFF PASS. The work is bound by the cores: 24 tone transients (the four corners and the two
+mismatch sets of ten), 24 blocker transients, 8 loopback transients and the model bench's runs at
+four corners, and then the faults, of which the I channel's dead OTA reruns the loopback bench and
+the RC-CR's short resistors the model bench at every corner. The commits after 4167501 change
+documents only.
 
 ## Layout of the sources
 

@@ -10,15 +10,22 @@ lever that matters, and the candidates and attempts of the second pass.
 
 ## What the drop is
 
-The blocker bench (`make check` on 16deb77, the drawn core extracted) fits each run's I and Q as
-one complex tone. Against the run without carrier the wanted component of I + jQ falls 0.79,
-0.51, 1.20 and 1.15 dB at tt, ss_cold, ss_hot and ff_hot, while the worse channel falls 1.78,
-2.15, 1.97 and 2.08 dB. The rest is an image that the carrier makes: at tt it rises from -12.3 dB
-of gain without carrier to +7.4 to +9.2 dB under the -5 dBm carrier. The drop is thus mostly an
-I/Q split, and it lands on the quad in quadrature with the carrier. At ss_cold, where the RC-CR's
-I arm is the weaker (res and cap high), the carrier aligned with Q costs 2.15 dB and aligned with I
-0.75 dB; at the hot corners, where the Q arm is the weaker, the carrier aligned with I costs the
-most (1.97 and 2.02 dB).
+The blocker bench (`.ci/run` on 4167501, the drawn core extracted) fits each run's I and Q as one
+complex tone. Against the run without carrier the wanted component of I + jQ falls 0.96, 0.38,
+1.02 and 1.14 dB at tt, ss_cold, ss_hot and ff_hot, while the worse channel falls 2.21, 1.55, 2.07
+and 2.15 dB. The rest is an image that the carrier makes: at tt it rises from -12.3 dB of gain
+without carrier to +5.4 to +9.5 dB under the -5 dBm carrier. The drop is thus mostly an I/Q split,
+and it lands on the quad in quadrature with the carrier: at the hot corners, where the RC-CR's Q
+arm is the weaker (res and cap low), the carrier aligned with I costs the most (2.07 and 2.15 dB
+against 1.52 and 1.73 dB aligned with Q).
+
+The figure scatters from run to run of the same circuit by a few tenths of a dB. The bench takes
+the carrier's alignment with I from the carrier model; at tt the model's phase moved by 0.35
+degrees when its LO runs went from a 10 ps to a 20 ps step, and the carrier aligned with Q went
+from 1.99 to 2.21 dB and aligned with I from 1.96 to 1.56 dB. With the alignment from a
+transistor run of its own (`make check` on 16deb77) the four corners gave 1.78, 2.15, 1.97 and
+2.08 dB. Whether the drop is that steep in carrier phase or the runs depend on their numerical
+history was not separated.
 
 ## The bound on the gate swing
 
@@ -97,17 +104,17 @@ the model's worst phase off them, from `signoff sim signoff/demod.toml blocker` 
 | 2: as 1, wRC 1.1 to favour the hot corners' weak arm | 1.09 | 1.39 | 2.55 | 2.19 |
 | 3: as 1, vcm_rf 0.25 V | | | 1.86 | 2.23 |
 | present circuit with protected pads (make check on 16deb77) | 1.78 | 2.15 | 1.97 | 2.08 |
+| the same, alignment from the carrier model (.ci/run on 4167501) | 2.21 | 1.55 | 2.07 | 2.15 |
 
 The transistors followed the model at tt and ss_cold but not at the hot corners, where every
 attempt left the drop near 2 dB and a stronger weak arm made ss_hot worse: the aligned quad's
 swing fell with it. The carrier model takes its gates from a run without carrier and its switch
 from DC sweeps, so the carrier's pull on the high-impedance gate nodes is outside it. No attempt
-lowered the worst corner, and the cells stay as they were. The pads' protection diodes (160 fF on
-each RF pin) cost about 0.25 dB at ss_cold.
+lowered the worst corner, and the cells stay as they were.
 
 ## Where that leaves the row
 
-blocker_drop stays open at 2.15 dB (ss_cold). Meeting it needs about 1.4 times the weak arm's
+blocker_drop stays open at 2.15 dB (ff_hot). Meeting it needs about 1.4 times the weak arm's
 swing with the gate peak held under 1.95 V at ss_cold, which the RC-CR's corner split does not
 allow without a gate drive whose amplitude does not follow res and cap, or a LO path with about
 half the gate-node capacitance per mW. Levers not built: no standing load from the injection

@@ -51,7 +51,7 @@ to its reset state 3 cycles later.
 
 ## Electrical characteristics
 
-Every figure below comes from one run of the whole sign-off, `make check` on commit 16deb77, at
+Every figure below comes from one run of the whole sign-off, `.ci/run` on commit 4167501, at
 four corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high),
 ss_hot (ss, 1.62 V, 85 C, low) and ff_hot (ff, 1.98 V, 85 C, low). The worst figure is the one
 nearest its limit. "Extracted" means the whole chain with the drawn quads, RC-CR and injection
@@ -66,12 +66,12 @@ tone 2 MHz above a 915 MHz LO of +4 dBm. The RF and LO pads carry the protection
 | Conversion gain, each channel | at least 18 dB | 24.90 dB | ss_cold | 24.90 to 27.34 dB | extracted |
 | I/Q phase error | within 5 deg | 0.95 deg | ss_cold | 0.70 to 0.95 deg | extracted |
 | I/Q phase error, mean +/- 3 sigma of 10 mismatch samples | within 5 deg | 3.51 deg | ss_cold | -1.42 to 3.51 deg (tt and ss_cold) | extracted |
-| Gain drop with a -5 dBm carrier at the LO frequency | at most 1 dB | **2.15 dB, not met** | ss_cold | 1.78 to 2.15 dB | extracted |
-| Gain drop with a 0 dBm carrier (goal) | at most 1 dB | **4.84 dB, not met** | ss_hot | 2.93 to 4.84 dB | extracted |
+| Gain drop with a -5 dBm carrier at the LO frequency | at most 1 dB | **2.15 dB, not met** | ff_hot | 1.55 to 2.15 dB | extracted |
+| Gain drop with a 0 dBm carrier (goal) | at most 1 dB | **4.21 dB, not met** | ff_hot | 3.71 to 4.21 dB | extracted |
 | Loopback gain less external-tone gain | within 1 dB | -0.29 dB | ff_hot | -0.29 to 0.15 dB | extracted |
-| Loopback error, worst over 1000 tag phases | at most 1 dB | 0.57 dB | ss_cold | 0.16 to 0.57 dB | model |
-| Model gain less transistor gain, worse channel | within 0.5 dB | 0.09 dB | ss_cold | 0.01 to 0.09 dB | model and extracted |
-| DSB noise figure at 2 MHz, estimate from .noise | at most 16 dB | 13.80 dB | ss_hot | 11.51 to 13.80 dB | model |
+| Loopback error, worst over 1000 tag phases | at most 1 dB | 0.58 dB | ss_cold | 0.17 to 0.58 dB | model |
+| Model gain less transistor gain, worse channel | within 0.5 dB | 0.10 dB | ss_cold | 0.02 to 0.10 dB | model and extracted |
+| DSB noise figure at 2 MHz, estimate from .noise | at most 16 dB | 13.79 dB | ss_hot | 11.51 to 13.79 dB | model |
 | Wake-up, enable to output common mode within 10 mV, no LO | at most 5 us | 0.88 us | ss_cold | 0.66 to 0.88 us | schematic |
 | Bias settling, vb_lo and vcm_rf within 1 mV of final | at most 0.95 us | 0.83 us | ff_hot | 0.80 to 0.83 us | schematic |
 | Supply current in receive mode | at most 1.5 mA at tt | 1.41 mA | tt | | schematic |
@@ -212,11 +212,11 @@ angle is within a few degrees of 90 and mismatch moves it by about as much.
 
 ## Not run or not met
 
-- **The -5 dBm carrier costs 1.78 to 2.15 dB** against the 1 dB limit, and a 0 dBm carrier 2.9 to
-  4.8 dB against the 1 dB goal. The row stays open with its best figure, three recorded attempts
+- **The -5 dBm carrier costs 1.55 to 2.15 dB** against the 1 dB limit, and a 0 dBm carrier 3.7 to
+  4.2 dB against the 1 dB goal; runs of the same circuit scatter by a few tenths of a dB. The row stays open with its best figure, three recorded attempts
   of the second pass and the bound on the gate swing (doc/carrier_analysis.md, doc/failures.md).
   Most of the drop is an I/Q split that the carrier makes: the wanted component of I + jQ falls
-  0.5 to 1.2 dB.
+  0.4 to 1.1 dB.
 - **The loopback procedure above describes the single-key injection of an earlier circuit.** The
   circuit now keys two injection paths in turn (the Q path from ready, then the I path), so the
   procedure's single window and 6.37 mV constant do not apply; the benches judge each channel

@@ -328,7 +328,7 @@ at the model's worst phase off them.
   resistors are two bars in series whose heads add 13 % to one resistor of the summed length.
 - **State:** no attempt lowered the worst corner below the 2.09 dB of the redesign, so the cells
   stay as they were, with the quad entered as drawn. blocker_drop stays in signoff/pending with
-  the figures of `make check` on this circuit and these three attempts.
+  the figures of `.ci/run` on 4167501 (2.21, 1.55, 2.07 and 2.15 dB) and these three attempts.
 
 ## Bias settling margin
 

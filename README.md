@@ -377,7 +377,7 @@ gates and follows the RC-CR's split. At ff, 1.62 V and 85 C with res and cap hig
 now reads -0.69 dB (-5.16 dB on the circuit before the LO redesign), while its worse channel
 reads -1.09 dB where the RC-CR's I/Q split reaches -3.0 dB; the bias settles there in 1.011 us.
 
-The pins record (`make pins` on commit 1c6a2ea with the gate peaks added to the deck) runs the
+The pins record (`make pins`, with the deck and circuits of commit e04ba4e) runs the
 chain with the LO 1 dB high and the 0 dBm carrier at the four corners and at that crossing:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff, 1.62 V, 85 C, res and cap high |

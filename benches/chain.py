@@ -5,6 +5,7 @@ The sequencer's d_cosim instance does not survive a second transient in one ngsp
 process, so each transient is its own ngspice run of the same deck, with its own
 parameters, on the header and netlist that signoff gives for the corner and sample.
 """
+import math
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -133,8 +134,6 @@ def lo_power():
     """The LO power that the source delivers, and what reaches the RC-CR and the injection's pin
     branches, in mW, and each gate node's load from the quads and the injection as an effective
     capacitance (fF) and conductance (uS) at f_LO."""
-    import numpy as np
-
     params = {"v_rf": 0, "f_rf": 917e6, "v_car": 0, "ph_car": 0, "v_lo": 1.0, "f_lo": 915e6,
               "t_stop": 300e-9, "t_step": 10e-12}
     text = run("benches/lo_power.sp", "lo_power", params)
@@ -142,21 +141,14 @@ def lo_power():
     print(f"rccr_mw = {measured(text, 'rccr_w') * 1e3:.4g}")
     print(f"inject_pins_mw = {2 * measured(text, 'inject_pin_w') * 1e3:.4g}")
 
-    rows = model_bench.read_rows("lo_power.dat", 7)
-    time = rows[:, 0]
-    start = time[-1] - 20 / params["f_lo"]
-    sample = np.linspace(start, time[-1], 5120, endpoint=False)
-    phasor = np.exp(-2j * np.pi * params["f_lo"] * sample)
-
-    def fundamental(column):
-        return 2 * np.mean(np.interp(sample, time, rows[:, column]) * phasor)
-
-    for gate, voltage, quad, inject in (("li", 1, 2, 3), ("lq", 4, 5, 6)):
+    # fundamentals of the gate voltages and of the currents into their loads
+    fundamental = [harmonics[0] for _, harmonics in model_bench.lo_harmonics("lo_power.dat", 7)]
+    for gate, voltage, quad, inject in (("li", 0, 1, 2), ("lq", 3, 4, 5)):
         for load, column in (("quads", quad), ("inject", inject)):
-            admittance = fundamental(column) / fundamental(voltage)
-            print(f"{gate}_{load}_ff = {admittance.imag / (2 * np.pi * params['f_lo']) * 1e15:.4g}")
+            admittance = fundamental[column] / fundamental[voltage]
+            print(f"{gate}_{load}_ff = {admittance.imag / (2 * math.pi * params['f_lo']) * 1e15:.4g}")
             print(f"{gate}_{load}_us = {admittance.real * 1e6:.4g}")
-        print(f"{gate}_swing_v = {abs(fundamental(voltage)):.4g}")
+        print(f"{gate}_swing_v = {abs(fundamental[voltage]):.4g}")
 
 
 def main(argv):

@@ -92,10 +92,11 @@ def on_grid(name):
 LO_RUNS = {"lo": (0, 0), "lo_i": (1, 0), "lo_q": (0, 1)}
 
 
-def lo_harmonics(name):
+def lo_harmonics(name, width=9):
     """Mean and harmonics 1..GATE_HARMONICS of every column of an LO run over its last whole
-    LO periods: the four gates, the currents into rf_p and rf_n, and the two RF pins."""
-    rows = read_rows(name, 9)
+    LO periods: for the model's LO runs the four gates, the currents into rf_p and rf_n, and the
+    two RF pins."""
+    rows = read_rows(name, width)
     time = rows[:, 0]
     period = 1 / F_LO
     stop = time[-1]
@@ -106,7 +107,7 @@ def lo_harmonics(name):
     sample = start + (np.arange(points) + 0.5) * (stop - start) / points
     phasor = np.exp(-1j * 2 * math.pi * F_LO * sample)
     columns = []
-    for column in range(1, 9):
+    for column in range(1, width):
         values = np.interp(sample, time, rows[:, column])
         columns.append((float(values.mean()), [2 * np.mean(values * phasor**order)
                                                for order in range(1, GATE_HARMONICS + 1)]))

@@ -53,9 +53,9 @@ def drive_of(candidate):
                     esd_c=candidate.esd_c, balun_ratio=candidate.balun_ratio)
 
 
-def swing_ratio(candidate, present):
-    """The weaker gate's swing over the present design's, both with their best L-match."""
-    return lo.matched(drive_of(candidate)).weak / lo.matched(drive_of(present)).weak
+def weak_swing(candidate):
+    """The weaker gate's swing of a candidate's LO path with its best L-match."""
+    return lo.matched(drive_of(candidate)).weak
 
 
 def shifts(candidate, vcm_rf):
@@ -149,10 +149,10 @@ CANDIDATES = (
 
 def study(network, kelvin, candidates=CANDIDATES):
     """Figures of every candidate at the corner of the block runs, by candidate and figure name."""
-    present = candidates[0]
+    present = weak_swing(candidates[0])
     figures = {}
     for candidate in candidates:
-        ratio = swing_ratio(candidate, present)
+        ratio = weak_swing(candidate) / present
         for name, value in evaluate(network, network.params, candidate, ratio, kelvin).items():
             figures[f"{candidate.name}__{name}"] = value
     return figures

@@ -38,7 +38,7 @@ clean:
 	rm -rf build
 
 # RECORDED RUNS, OUTSIDE CI
-.PHONY: lo-power pins sequence sweep-angle sweep-carrier carrier-study step-check crossings blocker-mismatch picture model-records plots
+.PHONY: lo-power pins sequence sweep-angle sweep-carrier carrier-study step-check crossings blocker-mismatch picture model-records plots loopback-cases
 sequence: all
 	signoff sim signoff/demod.toml sequence --corner tt --samples 0 --out build/sequence
 
@@ -62,6 +62,11 @@ step-check: all
 
 crossings: all
 	$(PYTHON) benches/crossings.py
+
+# the loopback procedure's test records: a good part, a dead I and a dead Q channel, from the
+# loopback bench at tt; they are committed, so run this after a change of the chain
+loopback-cases: all
+	$(PYTHON) benches/procedure.py cases tests/cases
 
 # the model bench at every corner and over temperature, the carrier record, then the tables
 RECORDS := build/records

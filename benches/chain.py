@@ -45,7 +45,7 @@ def carrier_phases(texts):
 def blocker():
     deck = "benches/blocker.sp"
     base = {"v_rf": TONE_EMF, "f_rf": 917e6, "v_lo": 1.0, "f_lo": 915e6, "t_enable": 0.1e-6,
-            "t_test": 100e-6, "t_stop": 3.2e-6}
+            "t_test": 100e-6, "t_stop": 2.6e-6}
 
     # The I pair takes A cos(ph - theta) of the carrier's DC and the Q pair, whose LO leads by
     # 90 degrees, A sin(ph - theta). The carrier model gives theta and the phases to run as
@@ -92,7 +92,7 @@ def blocker():
 def loopback():
     deck = "benches/loopback.sp"
     base = {"v_car": 0, "ph_car": 0, "f_rf": 917e6, "v_lo": 1.0, "f_lo": 915e6,
-            "t_enable": 0.1e-6, "t_stop": 3.2e-6}
+            "t_enable": 0.1e-6, "t_stop": 2.6e-6}
     # The external tone, and test_mode high before enable, so that the wake-up sequence keys
     # the paths in turn. The injection run ends after the first I window, which follows the
     # Q window that opens at ready (cycles 40 to 71 after the settle start, which comes about
@@ -106,6 +106,32 @@ def loopback():
     write_par("loopback.par", {"vav": TONE_VAV, "vinj_i": INJECTION_VINJ_I, "vinj_q": INJECTION_VINJ_Q,
                                "fif": 2e6, "vdd": float(environment("SIGNOFF_VDD"))})
     measure("loopback")
+
+
+# LO TOLERANCE
+def zero_crossing_after(time, frequency):
+    return math.ceil(time * frequency) / frequency
+
+
+def lo_tolerance():
+    """The loopback with the LO 1 dB low and then 1 dB high: the external tone with the LO
+    stepped one IF period after the window opens, and the injection with it stepped at the end
+    of the first pair of key windows (both from the loopback bench's timing)."""
+    deck = "benches/lo_step.sp"
+    low, high = 10 ** (-1 / 20), 10 ** (1 / 20)
+    base = {"v_car": 0, "ph_car": 0, "f_rf": 917e6, "v_lo": low, "f_lo": 915e6, "t_enable": 0.1e-6,
+            "v_lo_step": high}
+    step_ext = zero_crossing_after(2.5513e-6, 915e6)
+    step_inj = zero_crossing_after(4.7513e-6, 915e6)
+    jobs = [("lt_ext", dict(base, v_rf=TONE_EMF, t_test=100e-6, t_lo_step=step_ext, t_stop=3.6e-6)),
+            ("lt_inj", dict(base, v_rf=0, t_test=0.05e-6, t_lo_step=step_inj, t_stop=6.8e-6))]
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        list(pool.map(lambda job: run(deck, *job), jobs))
+
+    write_par("lo_tolerance.par", {"vav": TONE_VAV, "vinj_i": INJECTION_VINJ_I, "vinj_q": INJECTION_VINJ_Q,
+                                   "fif": 2e6, "vdd": float(environment("SIGNOFF_VDD")),
+                                   "t_step_ext": step_ext, "t_step_inj": step_inj})
+    measure("lo_tolerance")
 
 
 # PINS
@@ -152,7 +178,8 @@ def lo_power():
 
 
 def main(argv):
-    benches = {"blocker": blocker, "loopback": loopback, "pins": pins, "lo_power": lo_power}
+    benches = {"blocker": blocker, "loopback": loopback, "lo_tolerance": lo_tolerance, "pins": pins,
+               "lo_power": lo_power}
     if len(argv) < 2 or argv[1] not in benches or (len(argv) > 2 and argv[1] != "pins") or len(argv) > 3:
         print(f"usage: chain.py {'|'.join(benches)} [pins: LO dB above +4 dBm]", file=sys.stderr)
         return 2

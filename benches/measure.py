@@ -12,6 +12,8 @@ import numpy as np
 # SETTINGS
 RELEASE_DELAY = 0.3e-6
 MIN_PERIODS = 2
+# the tone, blocker and external-tone runs end one IF period after the window opens
+TONE_PERIODS = 1
 FIT_POINTS_PER_PERIOD = 1000
 MIN_RAW_POINTS_PER_PERIOD = 20
 LO_POINTS_PER_PERIOD = 40
@@ -216,20 +218,19 @@ class Tone:
 
 def fit_tone(time, signal, frequency, start, label, harmonics=1, periods=None):
     """DC, slope and the IF sine with its harmonics, over every whole IF period from start to
-    the end of the data, or over the first `periods` of them."""
+    the end of the data (at least MIN_PERIODS), or over exactly the first `periods` of them."""
     period = 1 / frequency
     end = time[-1]
     if start < time[0]:
         raise MeasureError(f"{label}: the window starts at {start * 1e6:.3f} us, before the data")
     available = math.floor((end - start) / period + 1e-9)
-    if periods is not None and available >= periods:
-        available = periods
-    periods = available
-    if periods < MIN_PERIODS:
+    needed = MIN_PERIODS if periods is None else periods
+    if available < needed:
         raise MeasureError(
-            f"{label}: {periods} whole IF periods from {start * 1e6:.3f} us to the end of data "
-            f"at {end * 1e6:.3f} us, at least {MIN_PERIODS} are needed"
+            f"{label}: {available} whole IF periods from {start * 1e6:.3f} us to the end of data "
+            f"at {end * 1e6:.3f} us, at least {needed} are needed"
         )
+    periods = needed if periods is not None else available
     stop = min(start + periods * period, end)
     raw_points = np.count_nonzero((time >= start) & (time <= stop))
     if raw_points < MIN_RAW_POINTS_PER_PERIOD * periods:
@@ -265,7 +266,7 @@ def measure_tone(folder):
     params = read_params(folder, "tone.par", ("vav", "fif", "vdd"))
     table = read_table(folder, "tone.dat", ("bbi", "bbq", "rst"))
     start = release_time(table, params["vdd"]) + RELEASE_DELAY
-    tone_i, tone_q = fit_channels(table, params["fif"], start)
+    tone_i, tone_q = fit_channels(table, params["fif"], start, periods=TONE_PERIODS)
 
     gain_i = db(tone_i.amplitude / params["vav"], "tone.dat bbi")
     gain_q = db(tone_q.amplitude / params["vav"], "tone.dat bbq")
@@ -334,7 +335,7 @@ def blocker_run(table, params, carrier):
         if settle > start:
             start = settle
             note = f" (window after vblo and vcm settle at {settle * 1e6:.3f} us)"
-    tone_i, tone_q = fit_channels(table, params["fif"], start, note)
+    tone_i, tone_q = fit_channels(table, params["fif"], start, note, periods=TONE_PERIODS)
 
     for column, tone in (("bbi", tone_i), ("bbq", tone_q)):
         if abs(tone.slope) > params["slope_max"]:
@@ -451,11 +452,27 @@ def channel_gains(q_path, i_path, vinj_q, vinj_i):
     return tuple(direct), False
 
 
+def channel_errors(external, q_path, i_path, params, label):
+    """Each channel's loopback gain, solved from the Q-path and I-path amplitudes over the
+    nominal injections, less its own external-tone gain, with the gains."""
+    gain_i = db(external[0].amplitude / params["vav"], f"{label} external bbi")
+    gain_q = db(external[1].amplitude / params["vav"], f"{label} external bbq")
+    (loop_i, loop_q), solved = channel_gains(q_path, i_path, params["vinj_q"], params["vinj_i"])
+    loop_i = db(loop_i, f"{label} loopback bbi")
+    loop_q = db(loop_q, f"{label} loopback bbq")
+    return {"gain_i": gain_i, "gain_q": gain_q, "loop_i": loop_i, "loop_q": loop_q,
+            "error_i": loop_i - gain_i, "error_q": loop_q - gain_q, "solved": solved}
+
+
+def worse(*errors):
+    return max(errors, key=abs)
+
+
 def measure_loopback(folder):
     params = read_params(folder, "loopback.par", ("vav", "vinj_i", "vinj_q", "fif", "vdd"))
     external = read_table(folder, "lb_ext.dat", ("bbi", "bbq", "rst"))
     start = release_time(external, params["vdd"]) + RELEASE_DELAY
-    external_i, external_q = fit_channels(external, params["fif"], start)
+    external_i, external_q = fit_channels(external, params["fif"], start, periods=TONE_PERIODS)
 
     injected = read_table(folder, "lb_inj.dat", ("bbi", "bbq", "rst", "keyi", "keyq"))
     after = release_time(injected, params["vdd"]) + RELEASE_DELAY
@@ -466,25 +483,76 @@ def measure_loopback(folder):
                              WINDOW_PERIODS)
         windows[path] = tuple(tone.amplitude for tone in tones)
 
-    gain_i = db(external_i.amplitude / params["vav"], "lb_ext.dat bbi")
-    gain_q = db(external_q.amplitude / params["vav"], "lb_ext.dat bbq")
+    channels = channel_errors((external_i, external_q), windows["keyq"], windows["keyi"], params, "lb")
+    gain_i, gain_q = channels["gain_i"], channels["gain_q"]
     gain_external = 10 * math.log10((10 ** (gain_i / 10) + 10 ** (gain_q / 10)) / 2)
     gain_loopback = db(math.hypot(*windows["keyq"]) / params["vinj_q"], "lb_inj.dat (keyq window)")
-    (loop_i, loop_q), solved = channel_gains(windows["keyq"], windows["keyi"], params["vinj_q"], params["vinj_i"])
-    error_i = db(loop_i, "lb_inj.dat bbi") - gain_i
-    error_q = db(loop_q, "lb_inj.dat bbq") - gain_q
     return {
         "gain_ext_db": gain_external,
         "gain_lb_db": gain_loopback,
         "error_db": gain_loopback - gain_external,
-        "error_i_db": error_i,
-        "error_q_db": error_q,
-        "channel_error_db": error_i if abs(error_i) >= abs(error_q) else error_q,
-        "channel_gain_min_db": min(db(loop_i, "lb_inj.dat bbi"), db(loop_q, "lb_inj.dat bbq")),
-        "channels_solved": float(solved),
+        "error_i_db": channels["error_i"],
+        "error_q_db": channels["error_q"],
+        "channel_error_db": worse(channels["error_i"], channels["error_q"]),
+        "channel_gain_min_db": min(channels["loop_i"], channels["loop_q"]),
+        "channels_solved": float(channels["solved"]),
         "q_path_angle_deg": math.degrees(math.atan2(windows["keyq"][1], windows["keyq"][0])),
         "i_path_angle_deg": math.degrees(math.atan2(windows["keyi"][1], windows["keyi"][0])),
     }
+
+
+# LO TOLERANCE
+# Each run starts with the LO 1 dB low and steps it 1 dB high at an LO zero crossing; every fit
+# takes one IF period, at least LO_SETTLE after the step (the second period of a key window)
+LO_SETTLE = 0.45e-6
+LO_LEVELS = ("low", "high")
+
+
+def step_windows(table, params, after, step):
+    """The second IF period of the Q-path and I-path windows of the key pair before the LO step
+    and of the pair after it."""
+    period = 1 / params["fif"]
+    before = path_windows(table, params, after)
+    pair_end = before["keyi"] + WINDOW_PERIODS * period
+    after_step = path_windows(table, params, pair_end - period / 2)
+    if abs(after_step["keyq"] - pair_end) > period / 4:
+        raise MeasureError(f"{table.name}: the key pair after the LO step does not follow the first pair")
+    fits = {"low": {path: start + period for path, start in before.items()},
+            "high": {path: start + period for path, start in after_step.items()}}
+    if max(fits["low"].values()) + period > step:
+        raise MeasureError(f"{table.name}: the first key pair ends after the LO step at {step * 1e6:.3f} us")
+    if min(fits["high"].values()) < step + LO_SETTLE:
+        raise MeasureError(f"{table.name}: a window opens less than {LO_SETTLE * 1e6:g} us after the LO step")
+    return fits
+
+
+def measure_lo_tolerance(folder):
+    params = read_params(folder, "lo_tolerance.par",
+                         ("vav", "vinj_i", "vinj_q", "fif", "vdd", "t_step_ext", "t_step_inj"))
+    period = 1 / params["fif"]
+
+    external = read_table(folder, "lt_ext.dat", ("bbi", "bbq", "rst"))
+    start = release_time(external, params["vdd"]) + RELEASE_DELAY
+    if start + period > params["t_step_ext"]:
+        raise MeasureError(f"lt_ext.dat: the window at the low LO ends after the LO step")
+    tones = {"low": fit_channels(external, params["fif"], start, " (LO low)", periods=1),
+             "high": fit_channels(external, params["fif"], params["t_step_ext"] + LO_SETTLE, " (LO high)",
+                                  periods=1)}
+
+    injected = read_table(folder, "lt_inj.dat", ("bbi", "bbq", "rst", "keyi", "keyq"))
+    after = release_time(injected, params["vdd"]) + RELEASE_DELAY
+    figures = {}
+    errors = []
+    for level, starts in step_windows(injected, params, after, params["t_step_inj"]).items():
+        windows = {path: tuple(tone.amplitude for tone in fit_channels(
+                       injected, params["fif"], begin, f" ({path} window, LO {level})", LOOPBACK_HARMONICS, 1))
+                   for path, begin in starts.items()}
+        channels = channel_errors(tones[level], windows["keyq"], windows["keyi"], params, f"LO {level}")
+        for name in ("gain_i", "gain_q", "error_i", "error_q"):
+            figures[f"{name}_{level}_db"] = channels[name]
+        errors += [channels["error_i"], channels["error_q"]]
+    figures["channel_error_db"] = worse(*errors)
+    return figures
 
 
 # WAKE-UP
@@ -544,6 +612,7 @@ SUBCOMMANDS = {
     "tone": measure_tone,
     "blocker": measure_blocker,
     "loopback": measure_loopback,
+    "lo_tolerance": measure_lo_tolerance,
     "wakeup": measure_wakeup,
 }
 

@@ -85,9 +85,9 @@ def step():
         def edit(folder):
             path = folder / "benches" / "tone.sp"
             text = path.read_text()
-            if "tran 60p 3.2u 0 60p" not in text:
+            if "tran 60p 2.6u 0 60p" not in text:
                 raise RuntimeError("tone.sp has no transient line to edit")
-            path.write_text(text.replace("tran 60p 3.2u 0 60p", f"tran 60p 3.2u 0 {step_ps:g}p"))
+            path.write_text(text.replace("tran 60p 2.6u 0 60p", f"tran 60p 2.6u 0 {step_ps:g}p"))
         return step_ps, simulate(copy(f"step_{step_ps:g}", edit), "tone")
 
     with ThreadPoolExecutor(2) as pool:

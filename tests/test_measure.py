@@ -130,7 +130,8 @@ class ToneTest(Folder):
         figures = measure.measure_tone(self.folder)
         self.assertAlmostEqual(figures["gain_i_db"], 20 * math.log10(0.1 / 3.16e-3), delta=0.01)
         self.assertAlmostEqual(figures["gain_i_db"] - figures["gain_q_db"], 6.02, delta=0.01)
-        self.assertAlmostEqual(figures["window_us"], 2.5)
+        # one IF period from 0.3 us after the release
+        self.assertAlmostEqual(figures["window_us"], 0.5)
 
     def test_swapped_channels_read_180_off(self):
         self.write_tone(0.05, 0.05, -90)
@@ -550,6 +551,76 @@ class LoopbackTest(Folder):
             measure.measure_loopback(self.folder)
 
 
+# LO TOLERANCE
+class LoToleranceTest(Folder):
+    STEP_EXT = 2.55e-6
+    STEP_INJ = 4.7006e-6
+
+    def write_lo_tolerance(self, external, loopback, step_inj=STEP_INJ):
+        # external: gain of (I, Q) with the LO low and high; loopback: the same for the injection,
+        # each path landing on its own axis
+        time = time_grid(3.6e-6, 1e-9)
+        release = SETTLE + 24 * CYCLE
+        reset = np.interp(time, [0, release - 1e-9, release + 1e-9, time[-1]], [VDD, VDD, 0, 0])
+        high = time > self.STEP_EXT
+        write_dat(self.folder, "lt_ext.dat", time, {
+            "bbi": tone_wave(time, 0.01, 0) * np.where(high, external["high"][0], external["low"][0]),
+            "bbq": tone_wave(time, 0.01, -90) * np.where(high, external["high"][1], external["low"][1]),
+            "rst": reset,
+        })
+
+        time = time_grid(6.8e-6, 1e-9)
+        reset = np.interp(time, [0, release - 1e-9, release + 1e-9, time[-1]], [VDD, VDD, 0, 0])
+        high = time > step_inj
+        key_i, key_q = key_waves(time)
+        on_i = path_of(time)
+        gain_i = np.where(high, loopback["high"][0], loopback["low"][0])
+        gain_q = np.where(high, loopback["high"][1], loopback["low"][1])
+        write_dat(self.folder, "lt_inj.dat", time, {
+            "bbi": 0.02 + keyed_output(time, on_i, 0.003) * gain_i,
+            "bbq": -0.01 + keyed_output(time, ~on_i, 0.003) * gain_q,
+            "rst": reset, "keyi": key_i, "keyq": key_q,
+        })
+        write_par(self.folder, "lo_tolerance.par", vav=0.01, vinj_i=0.003, vinj_q=0.003, fif=FIF, vdd=VDD,
+                  t_step_ext=self.STEP_EXT, t_step_inj=step_inj)
+
+    def test_each_channel_at_each_level(self):
+        # the chain's gain falls 2 dB as the LO rises; errors in both orders and both signs
+        external = {"low": (10.0, 10.0), "high": (8.0, 8.0)}
+        up, down = 10 ** (0.5 / 20), 10 ** (-0.8 / 20)
+        for loopback, worst in (({"low": (10 * up, 10.0), "high": (8.0, 8 * down)}, -0.8),
+                                ({"low": (10 * down, 10.0), "high": (8.0, 8 * up)}, -0.8),
+                                ({"low": (10.0, 10 * 10 ** (0.9 / 20)), "high": (8 * 10 ** (-0.3 / 20), 8.0)}, 0.9)):
+            with self.subTest(loopback=loopback):
+                self.write_lo_tolerance(external, loopback)
+                figures = measure.measure_lo_tolerance(self.folder)
+                self.assertAlmostEqual(figures["gain_i_low_db"], 20, delta=0.01)
+                self.assertAlmostEqual(figures["gain_q_high_db"], 20 * math.log10(8), delta=0.01)
+                for level in ("low", "high"):
+                    for index, channel in enumerate("iq"):
+                        expected = 20 * math.log10(loopback[level][index] / external[level][index])
+                        # the key edges sit up to a grid step off the cycle, which a one-period
+                        # window feels at about 0.015 dB
+                        self.assertAlmostEqual(figures[f"error_{channel}_{level}_db"], expected, delta=0.025)
+                self.assertAlmostEqual(figures["channel_error_db"], worst, delta=0.025)
+
+    def test_step_inside_the_first_pair_fails(self):
+        self.write_lo_tolerance({"low": (10.0, 10.0), "high": (8.0, 8.0)},
+                                {"low": (10.0, 10.0), "high": (8.0, 8.0)}, step_inj=4.4e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.measure_lo_tolerance(self.folder)
+
+    def test_missing_run_fails(self):
+        for name in ("lt_ext.dat", "lt_inj.dat", "lo_tolerance.par"):
+            with self.subTest(name=name):
+                self.write_lo_tolerance({"low": (10.0, 10.0), "high": (8.0, 8.0)},
+                                        {"low": (10.0, 10.0), "high": (8.0, 8.0)})
+                (self.folder / name).unlink()
+                result = run_script("lo_tolerance", self.folder)
+                self.assertNotEqual(result.returncode, 0)
+                self.assertEqual(result.stdout, "")
+
+
 # WAKE-UP
 class WakeupTest(Folder):
     def write_wakeup(self, tau_i, tau_q, tau_vb=0.1e-6, tau_cm=0.1e-6):
@@ -659,9 +730,9 @@ class FailureTest(Folder):
         self.assert_fails("tone", "no reset release")
 
     def test_too_short_window(self):
-        # 0.8 us to 1.7 us holds one whole period
-        self.write_tone(stop=1.7e-6)
-        self.assert_fails("tone", "1 whole IF periods")
+        # 0.8 us to 1.2 us holds no whole period
+        self.write_tone(stop=1.2e-6)
+        self.assert_fails("tone", "0 whole IF periods")
 
     def test_no_enable_edge(self):
         time = time_grid(6e-6, 2e-9)

@@ -157,57 +157,80 @@ The drawn core, with the two quads, the RC-CR network and the injection pair:
 
 ## Loopback test
 
-The loopback test measures the receive gain with no RF source. The injection is a copy of the LO,
-keyed on and off at 2 MHz by rx_seq, coupled through a small MIM divider into the mixer input. Its
-current into the port's Thevenin impedance is equivalent to a tone of 6.37 mV of available source
-voltage at the 50 ohm port (-33.9 dBm). This nominal injection is a constant of the design and is
-never adjusted per part or per corner.
+The loopback test measures each channel's receive gain with no RF source. In test mode rx_seq keys
+two injection paths in turn, each a copy of the LO coupled through res_high_po and MIM branches
+and a transmission gate into the RF pins. The Q path (from the LO pins) lands mostly on the Q
+channel, and the I path (from the quad gates) mostly on the I channel. Each path's key is the
+2 MHz square wave, so each channel carries a 2 MHz tone while its path is keyed. The two paths are
+equivalent to tones of 1.77 mV (Q path) and 1.13 mV (I path) of available source voltage at the
+50 ohm port. These nominal injections are constants of the design and are never adjusted per
+part or per corner.
 
 ### Set-up
 
-- The RF port is terminated in 50 ohm through the board's balun, with nothing else on it.
-- The LO is a 915 MHz tone of +4 dBm from 50 ohm through the board's LO balun and L-match, as in
-  receive mode.
-- vdd is 1.8 V, iref is 10 uA and clk is 16 MHz.
-- The tester reads ready and the four baseband pins, each loaded by at most 1 pF.
+| Source or load | Setting |
+|---|---|
+| RF port | terminated in 50 ohm through the board's 1:4 balun, nothing else on it |
+| LO | 915 MHz, +4 dBm within 0.5 dB from 50 ohm, through the LO balun and L-match of receive mode |
+| vdd | 1.62 to 1.98 V |
+| iref | 10 uA into iref |
+| clk | 16 MHz, which sets every window below |
+| rst_n, enable, test_mode | digital inputs at vdd levels |
+| ready | digital output, read by the tester |
+| bbi_p - bbi_n, bbq_p - bbq_n | digitised differentially, each pin loaded by at most 1 pF |
+
+The digitiser needs at least 100 MS/s, 12 bits over +-1 V differential and 30 MHz of bandwidth,
+since the fit below takes the key's harmonics up to the 15th (30 MHz). At the 19 dB pass limit the
+2 MHz amplitude is 15.8 mV (Q channel, Q window) and 10.1 mV (I channel, I window), and a typical
+part gives about 36 and 23 mV.
 
 ### Sequence
 
 1. Hold rst_n low for at least one clock cycle, then release it.
-2. Raise test_mode, then raise enable (or raise test_mode while enabled, which restarts the settle).
+2. Start the LO, then raise test_mode, then raise enable. A change of test_mode while enabled
+   restarts the settle, so test_mode must not move during the test.
 3. Wait for ready, 43 clock cycles (2.7 us) after enable.
-4. From ready on, record the differential I and Q outputs for at least two periods of 2 MHz
-   (1 us).
-5. Fit a DC term, a slope, and the 2 MHz tone with its harmonics to each output, by least
-   squares, and take the 2 MHz amplitudes A_I and A_Q (volts, differential).
+4. From the rise of ready, record both outputs for 32 clock cycles (2 us). The first 16 cycles
+   (1 us) are the Q-path window and the next 16 cycles the I-path window.
+5. In each window and on each output, fit by least squares a DC term, a slope, and the 2 MHz
+   tone with its harmonics 2 to 15 (a cosine and a sine each), over exactly the 1 us window.
+   Take the 2 MHz amplitudes: x_Q and y_Q (I and Q outputs) in the Q-path window, x_I and y_I in
+   the I-path window.
 
-The loopback gain is
+Each channel's loopback gain follows from both windows, whatever angle each path lands at. With
+u = 1/G_I^2 and v = 1/G_Q^2,
 
-    G_loop = 20 log10( sqrt(A_I^2 + A_Q^2) / 6.37 mV )
+    (x_Q / 1.77 mV)^2 u + (y_Q / 1.77 mV)^2 v = 1
+    (x_I / 1.13 mV)^2 u + (y_I / 1.13 mV)^2 v = 1
 
-The injection's carrier phase lands at 82 to 89 degrees from the I axis (loopback bench), so A_Q
-carries almost all of it. Because I and Q are in quadrature with nearly equal gains, the RSS does
-not depend on that phase: over 1000 random phases the model keeps the loopback within
-0.71 dB of the external-tone gain at every corner.
+are solved for u and v. Where the two rows are nearly parallel (a condition number over 100) or a
+solution is not positive, as with a dead channel, each gain is taken instead as the root-sum-
+square of its two amplitudes over the nominals: G_I^2 = (x_Q / 1.77 mV)^2 + (x_I / 1.13 mV)^2, and
+likewise for G_Q with y. The paths land 0 to 34 degrees (I path) and 78 to 83 degrees (Q path)
+from the I axis over the corners (`make check`). The tester records G_I and G_Q in dB.
+
+`benches/procedure.py judge` applies this procedure to a record, and the project's tests apply it
+to records of the loopback bench at tt kept in tests/cases/ (`make loopback-cases`): a good part
+passes, and parts with the I or the Q channel's OTA bias left open fail on that channel alone.
 
 ### Limits
 
-The loopback gain tracks the gain for an external tone, taken as the power mean of the two
-channels, within -0.29 to +0.43 dB on transistors at the four corners. The conversion gain must
-be at least 18 dB, so a part passes when G_loop is at least 19 dB. Its upper limit is 31 dB, which is
-2.4 dB above the highest gain met at any corner.
-
-The I channel adds almost nothing to the RSS, so the loopback does not test it: an I channel
-that is dead moves G_loop by about 0.01 dB. A_I alone is no test either, since the injection's
-angle is within a few degrees of 90 and mismatch moves it by about as much.
+A part passes when G_I and G_Q each lie between 19 and 31 dB. The lower limit is the 18 dB
+conversion gain limit plus 1 dB for the tracking of each channel's loopback against its own
+external-tone gain. At the nominal LO the runs show -0.50 to +0.27 dB of tracking error over the
+four corners (loopback_channel), and the error moves about 1 dB per dB of LO level, so the 1 dB
+holds only with the LO within 0.5 dB of +4 dBm: with the LO 1 dB away it reaches -1.46 dB
+(loopback_lo_tolerance, signoff/pending). The upper limit is 31 dB, 4.2 dB above the highest
+conversion gain met at any corner.
 
 ### What a failure points to
 
 | Result | Likely cause |
 |---|---|
-| no 2 MHz tone on either output | no LO, key not running (rx_seq, test_mode, clk), or pd stuck high |
-| G_loop low, I and Q low together | LO level or L-match, bias (iref, vdd), or both basebands |
-| G_loop high | the baseband feedback capacitors (a gain set by Cin/Cf) or the injection's coupling MIM |
+| no 2 MHz tone on either output | no LO, keys not running (rx_seq, test_mode, clk), or pd stuck high |
+| one channel low, the other good | that channel's quad, baseband or OTA bias |
+| both channels low together | LO level or L-match, bias (iref, vdd), or both basebands |
+| a channel high | its baseband feedback capacitors (a gain set by Cin/Cf) or the injection's MIM |
 | large DC or a drifting output | the baseband reset or its timing (bb_rst, ready) |
 
 ## Not run or not met
@@ -217,11 +240,11 @@ angle is within a few degrees of 90 and mismatch moves it by about as much.
   of the second pass and the bound on the gate swing (doc/carrier_analysis.md, doc/failures.md).
   Most of the drop is an I/Q split that the carrier makes: the wanted component of I + jQ falls
   0.4 to 1.1 dB.
-- **The loopback procedure above describes the single-key injection of an earlier circuit.** The
-  circuit now keys two injection paths in turn (the Q path from ready, then the I path), so the
-  procedure's single window and 6.37 mV constant do not apply; the benches judge each channel
-  with the constants 1.77 mV (Q path) and 1.13 mV (I path). The loopback was not run with the LO
-  away from +4 dBm, so no LO tolerance is given for the test.
+- **The loopback tracks the LO level.** Both injection paths are linear in the LO while the
+  chain's gain falls about 0.6 dB per dB of LO, so each channel's loopback error moves about 1 dB
+  per dB and reaches -1.46 dB (ss_hot) with the LO 1 dB away from +4 dBm. The test therefore needs
+  the LO within 0.5 dB at the source. A limiter that takes the LO level out of the injection was
+  tried (doc/failures.md) and is not part of this circuit.
 - **Pad protection:** with the LO running in power-down the LO pins' vss stacks conduct up to
   9.8 uA, and the LO stacks clamp a zap at about 10 V (section Pad protection).
 - **Crossings of process, supply, temperature and R and C that the four corners leave out** were

@@ -131,15 +131,14 @@ def pins(lo_db="0"):
 
 # LO POWER
 def lo_power():
-    """The LO power that the source delivers, and what reaches the RC-CR and the injection's pin
-    branches, in mW, and each gate node's load from the quads and the injection as an effective
-    capacitance (fF) and conductance (uS) at f_LO."""
+    """The LO power that the source delivers and what reaches the RC-CR, in mW, and each gate
+    node's load from the quads and the injection as an effective capacitance (fF) and
+    conductance (uS) at f_LO."""
     params = {"v_rf": 0, "f_rf": 917e6, "v_car": 0, "ph_car": 0, "v_lo": 1.0, "f_lo": 915e6,
               "t_stop": 300e-9, "t_step": 10e-12}
     text = run("benches/lo_power.sp", "lo_power", params)
     print(f"delivered_mw = {(measured(text, 'source_w') - measured(text, 'port_w')) * 1e3:.4g}")
     print(f"rccr_mw = {measured(text, 'rccr_w') * 1e3:.4g}")
-    print(f"inject_pins_mw = {2 * measured(text, 'inject_pin_w') * 1e3:.4g}")
 
     # fundamentals of the gate voltages and of the currents into their loads
     fundamental = [harmonics[0] for _, harmonics in model_bench.lo_harmonics("lo_power.dat", 7)]

@@ -40,7 +40,7 @@ FIGURES = {
     "wakeup": ["wake_us", "bias_us", "ipd_ua"],
     "quad": ["ron_ohm"],
     "rccr": ["iq_phase_deg", "split_db"],
-    "inject": ["on_off_db", "ron_ohm", "vcm_rf_v"],
+    "inject": ["on_off_db", "ron_ohm", "vcm_rf_v", "vinj_q_mv", "vinj_i_mv", "lo_step_db", "path_angle_deg"],
     "loopback": ["error_db", "channel_error_db", "channel_gain_min_db"],
 }
 

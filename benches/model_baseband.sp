@@ -6,7 +6,7 @@
 
 * BIAS AND BOTH CHANNELS
 * wired as in demod, with the quads held off on the front end; the I mix nodes take the drive
-xbias iref pd rf_p rf_n vcm_rf vb_lo vocm ib_ota_i ib_ota_q ib_cmfb_i ib_cmfb_q vdd vss bias_gen
+xbias iref pd rf_p rf_n vcm_rf vb_lo vocm ib_ota_i ib_ota_q ib_cmfb_i ib_cmfb_q ib_inj vdd vss bias_gen
 xlo lo_p lo_n li_p li_n lq_p lq_n vb_lo vss lo_rccr
 xquad_i rf_p rf_n vss vss mi_p mi_n vss mixer_quad
 xquad_q rf_p rf_n vss vss mq_p mq_n vss mixer_quad

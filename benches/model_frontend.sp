@@ -6,9 +6,9 @@
 
 * ON-CHIP LOADING OF THE RF PINS
 * every block on the RF node of demod except the conducting switches, which the model adds
-xbias iref pd rf_p rf_n vcm_rf vb_lo vocm ib_ota_i ib_ota_q ib_cmfb_i ib_cmfb_q vdd vss bias_gen
+xbias iref pd rf_p rf_n vcm_rf vb_lo vocm ib_ota_i ib_ota_q ib_cmfb_i ib_cmfb_q ib_inj vdd vss bias_gen
 xlo lo_p lo_n li_p li_n lq_p lq_n vb_lo vss lo_rccr
-xinj lo_p lo_n li_p li_n lq_p lq_n rf_p rf_n key_i key_q vcm_rf vdd vss inject
+xinj li_p li_n lq_p lq_n rf_p rf_n key_i key_q ib_inj vcm_rf vdd vss inject
 cw_rf_p rf_p vss 30f
 cw_rf_n rf_n vss 30f
 cw_lo_p lo_p vss 20f

@@ -5,7 +5,7 @@
 
 * LO PATH AND ITS LOADS
 * as in demod; the quads' RF and mix terminals sit on the front end and an AC ground at vcm_rf
-xbias iref pd rf_p rf_n vcm_rf vb_lo vocm ib_ota_i ib_ota_q ib_cmfb_i ib_cmfb_q vdd vss bias_gen
+xbias iref pd rf_p rf_n vcm_rf vb_lo vocm ib_ota_i ib_ota_q ib_cmfb_i ib_cmfb_q ib_inj vdd vss bias_gen
 xlo lo_p lo_n li_p li_n lq_p lq_n vb_lo vss lo_rccr
 xquad_i rf_p rf_n li_p li_n hold hold vss mixer_quad
 xquad_q rf_p rf_n lq_p lq_n hold hold vss mixer_quad
@@ -22,7 +22,7 @@ chold hold vss 1n
 
 * INJECTION, ONE PATH KEYED ON OR NONE
 * its RF pins return to an AC ground through sense sources, which read the Norton current
-xinj lo_p lo_n li_p li_n lq_p lq_n inj_p inj_n key_i key_q vcm_rf vdd vss inject
+xinj li_p li_n lq_p lq_n inj_p inj_n key_i key_q ib_inj vcm_rf vdd vss inject
 vsense_p inj_p inj_hold 0
 vsense_n inj_n inj_hold 0
 rinj_hold inj_hold vcm_rf 1k

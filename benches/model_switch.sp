@@ -4,7 +4,7 @@
 .include benches/frontend.inc
 
 * BIAS
-xbias iref pd rf_p rf_n vcm_rf vb_lo vocm ib_ota_i ib_ota_q ib_cmfb_i ib_cmfb_q vdd vss bias_gen
+xbias iref pd rf_p rf_n vcm_rf vb_lo vocm ib_ota_i ib_ota_q ib_cmfb_i ib_cmfb_q ib_inj vdd vss bias_gen
 rload_oi vdd ib_ota_i 50k
 rload_oq vdd ib_ota_q 50k
 rload_ci vdd ib_cmfb_i 100k

@@ -14,7 +14,7 @@
 vdd vdd 0 {vdd}
 iref_src 0 iref 10u
 vpd pd 0 0
-xbias iref pd vcm_rf vcm_rf vcm_rf vb_lo vocm ib_oi ib_oq ib_ci ib_cq vdd 0 bias_gen
+xbias iref pd vcm_rf vcm_rf vcm_rf vb_lo vocm ib_oi ib_oq ib_ci ib_cq ib_inj vdd 0 bias_gen
 rload_oi vdd ib_oi 50k
 rload_oq vdd ib_oq 50k
 rload_ci vdd ib_ci 100k

@@ -3,7 +3,7 @@
 * The LO comes from 50 ohm per side through DC blocks; vb_lo and vcm_rf come from bias_gen at
 * the corner. Each output pair drives the gates of one mixer quad (schematic), whose RF and
 * baseband pins sit at vcm_rf behind the balun and the hold capacitor, and the injection's
-* branches (schematic), unkeyed.
+* limiter inputs (schematic), unkeyed.
 
 .param f_lo=915e6
 
@@ -15,7 +15,7 @@
 vdd vdd 0 {vdd}
 iref_src 0 iref 10u
 vpd pd 0 0
-xbias iref pd vcm_rf vcm_rf vcm_rf vb_lo vocm ib_oi ib_oq ib_ci ib_cq vdd 0 bias_gen
+xbias iref pd vcm_rf vcm_rf vcm_rf vb_lo vocm ib_oi ib_oq ib_ci ib_cq ib_inj vdd 0 bias_gen
 rload_oi vdd ib_oi 50k
 rload_oq vdd ib_oq 50k
 rload_ci vdd ib_ci 100k
@@ -36,7 +36,7 @@ rrf_p vcm_rf rf_p 100
 rrf_n vcm_rf rf_n 100
 xquad_i rf_p rf_n li_p li_n mi_p mi_n 0 mixer_quad
 xquad_q rf_p rf_n lq_p lq_n mq_p mq_n 0 mixer_quad
-xinj lo_p lo_n li_p li_n lq_p lq_n rf_p rf_n 0 0 vcm_rf vdd 0 inject
+xinj li_p li_n lq_p lq_n rf_p rf_n 0 0 ib_inj vcm_rf vdd 0 inject
 chold_i mi_p mi_n 14p
 chold_q mq_p mq_n 14p
 rmi_p mi_p vcm_rf 100k

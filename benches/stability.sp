@@ -91,7 +91,7 @@ vsupply vdd 0 {vdd}
 iref_src 0 iref 10u
 riref iref 0 10meg
 vpd pd 0 0
-xbias iref pd rf_p rf_n vcm_rf vb_lo vocm ib_ota_i ib_ota_q ib_cmfb_i ib_cmfb_q vdd 0 bias_gen
+xbias iref pd rf_p rf_n vcm_rf vb_lo vocm ib_ota_i ib_ota_q ib_cmfb_i ib_cmfb_q ib_inj vdd 0 bias_gen
 .ends light
 
 * SUPPLY

@@ -2,9 +2,9 @@
 .subckt demod rf_p rf_n lo_p lo_n bbi_p bbi_n bbq_p bbq_n iref pd bb_rst key_i key_q vdd vss
 
 * BIAS AND LO
-xbias iref pd rf_p rf_n vcm_rf vb_lo vocm ib_ota_i ib_ota_q ib_cmfb_i ib_cmfb_q vdd vss bias_gen
+xbias iref pd rf_p rf_n vcm_rf vb_lo vocm ib_ota_i ib_ota_q ib_cmfb_i ib_cmfb_q ib_inj vdd vss bias_gen
 xlo lo_p lo_n li_p li_n lq_p lq_n vb_lo vss lo_rccr
-xinj lo_p lo_n li_p li_n lq_p lq_n rf_p rf_n key_i key_q vcm_rf vdd vss inject
+xinj li_p li_n lq_p lq_n rf_p rf_n key_i key_q ib_inj vcm_rf vdd vss inject
 
 * MIXER QUADS
 xquad_i rf_p rf_n li_p li_n mi_p mi_n vss mixer_quad

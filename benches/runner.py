@@ -9,8 +9,8 @@ INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 QUOTED_ROOT = re.compile(r'"\$ROOT/([^"]+)"')
 
 # nominal equivalent source voltage of each injection path, constants of the datasheet
-INJECTION_VINJ_I = 1.39e-3
-INJECTION_VINJ_Q = 1.40e-3
+INJECTION_VINJ_I = 1.42e-3
+INJECTION_VINJ_Q = 1.42e-3
 
 
 class BenchError(Exception):

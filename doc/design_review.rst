@@ -425,3 +425,131 @@ this pass name their run; "make check" is the run on commit 16deb77.
        drop is that steep in phase or the runs depend on their numerical history was not
        separated
      - blocker bench at every corner (.ci/run on 4167501 against make check on 16deb77)
+   * - DR23
+     - the datasheet's loopback procedure gave one key, 6.37 mV and one window, while the circuit
+       keys two paths in turn, so its formula read about 15.4 dB at tt against its 19 dB limit and
+       a record longer than 1 us straddled the path change
+     - serious
+     - the procedure names every source, the order (test_mode before enable), the two 1 us
+       windows from ready, the fit (DC, slope, 2 MHz and its harmonics to the 15th), both
+       constants, the per-channel solve and the limits; benches/procedure.py applies it as written
+     - tests/test_procedure.py: records of the loopback bench at tt in tests/cases pass a good
+       part and fail the dead-I and dead-Q parts on their own channel
+   * - DR24
+     - the loopback followed the LO level: each channel's error reached -1.23, +1.32, -1.46 and
+       -1.38 dB at the four corners with the LO 1 dB off (lo_tolerance bench on f5529d2's
+       circuit), since both paths were linear in the LO and the chain's gain falls with it
+     - serious
+     - each path is driven by a key-gated limiter on its quad's gates whose level is set by a
+       copy of the reference and a resistor (doc/failures.md); the constants are re-derived
+     - loopback_lo_tolerance at every corner; inject: injection_lo_step at every corner
+   * - DR25
+     - the schematic inject gave 2.4 dB more I-path injection than its drawing, so the constants
+       rested on one nominal extraction
+     - moderate
+     - the limiter's level is set by its load and series resistors and the reference, not by
+       small MIM branches; the chain and the constants take the drawing
+     - inject: injection_level_i and injection_level_q on the drawing at every corner, against
+       the schematic's level at tt
+   * - DR26
+     - the worse channel's loopback read -1.09 dB at ff, 1.62 V, 85 C with res and cap high,
+       where the RC-CR's I/Q split reaches -3.0 dB: the I path was taken from the gates and
+       followed the split
+     - moderate
+     - the limiters switch fully on either gate pair, so the split no longer reaches the level
+     - make crossings (README)
+   * - DR27
+     - bias settling read 1.011 us at that crossing: vcm_rf sits at 0.51 V there (0.14 to 0.32 V
+       at the corners) and its buffer rings (+13 and -13 mV at 0.5 and 0.6 us after enable) and
+       then creeps with a tail of about 0.25 us, 1.1 mV off at 1.0 us (wakeup bench at the
+       crossing, benches/records.toml)
+     - moderate
+     - none yet; signoff/pending holds it with this cause
+     - make crossings
+   * - DR28
+     - `.ci/run` took 31.5 to 32.7 minutes, bound by the cores, against 30
+     - minor
+     - the tone, blocker and external-tone runs fit the first IF period after the release and end
+       at 2.6 us (within 0.006 dB and 0.08 degree of the two-period fit at tt), and the planted
+       loopback faults run rows that hold the same figures at typical
+     - .ci/run (README)
+
+The changed plan for the limited injection was reviewed before it was built, by a reader given
+only the specification and the plan. Each line gives the reviewer's case and what the built cell
+does about it; the figures of the built cell come from its block bench on the schematic
+(benches/inject.sp, signoff/inject.toml) unless a line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR1
+     - a PMOS pair on gates at vb_lo leaves its tail no room at ss, -40 C, 1.62 V
+     - high
+     - NMOS pair with AC-coupled gates biased at 1.06 to 1.15 V, loads to vdd
+     - inject: injection_lo_step and the level rows at every corner
+   * - LR2
+     - the tail node follows the lower gate, so its capacitance leaks an LO-linear current
+     - moderate
+     - cascoded tail; the level moves at most 0.07 dB for a 1 dB LO step
+     - inject: injection_lo_step
+   * - LR3
+     - with a 10 fF coupling MIM the level follows the MIM corner
+     - high
+     - 0.2 pF DC block in series with 2.6 kohm, so the resistors set the current
+     - inject: the level rows at every corner
+   * - LR4
+     - a long series resistor is a distributed line that the kit's model lumps
+     - moderate
+     - the series resistor is 7 um of 1 um res_high_po
+     - the drawing's extraction in the chain
+   * - LR5
+     - load and series resistors of unlike shape do not cancel the resistor corner
+     - moderate
+     - not built from one unit; the level spreads -0.32 to +0.42 dB over the corners and the
+       crossings with R and C apart
+     - inject: the level rows; make crossings
+   * - LR6
+     - mismatch between the two paths moves each channel's solve
+     - moderate
+     - none; mismatch of the loopback is not run
+     - not run (datasheet)
+   * - LR7
+     - each path lands tens of degrees off its axis, so a window read alone is no channel gain
+     - moderate
+     - the datasheet's per-channel solve from both windows
+     - tests/test_procedure.py; loopback_channel
+   * - LR8
+     - the limiter's odd harmonics convert through the quads where an external tone has none
+     - moderate
+     - none apart; the chain's loopback carries them at every corner and LO level
+     - loopback_channel, loopback_lo_tolerance
+   * - LR9
+     - the pair's gates load the quad gates in receive mode
+     - low
+     - 3.6 to 4.2 fF per gate node through the coupling MIMs, against 6.0 fF of the previous
+       branches
+     - inject: injection_gate_load; conv_gain and blocker_drop
+   * - LR10
+     - a key-gated tail recharges its gate at every key edge, and a resistive coupling puts DC
+       into the quads
+     - moderate
+     - the key switches the tail at its source while the reference stays on through the test;
+       the level is within 0.02 dB 10 ns after a key edge, and the DC block with the shunt gate
+       to vcm_rf keeps DC out of the RF pins
+     - inject bench; loopback rows
+   * - LR11
+     - a tail left biased in receive mode breaks the power-down row
+     - low
+     - the reference enable is off unless a key ran within the last few microseconds
+     - pd_current and supply_current (wakeup bench)
+   * - LR12
+     - no budget held the new 1 dB row
+     - high
+     - the row is built and run at every corner, with the constants centred on the corners
+     - loopback_lo_tolerance

@@ -16,19 +16,41 @@ BIAS_R_W = 0.35       # lo_rccr rb
 BIAS_R_L = 53.5
 SHUNT_C = 3.78        # lo_rccr ci, side of the square
 SERIES_C = 5.57       # lo_rccr cq
-PATH_R_W = 0.35       # inject ra and rb
-PIN_R_L = 23.2        # inject ra
-GATE_R_L = 13.36      # inject rb
-PATH_C = 2.24         # inject ca and cb
-PASS_N_W = 1.0        # inject transmission gates
+SERIES_N_W = 3.0      # inject series transmission gates
+SERIES_P_W = 6.0      # drawn as two fingers
+SHUNT_N_W = 1.0       # inject shunt transmission gates
+SHUNT_P_W = 2.0
 PASS_N_L = 0.15
-PASS_P_W = 2.0
 PASS_P_L = 0.35
 INV1_N_W = 0.42
 INV1_P_W = 0.84
 INV2_N_W = 0.84
 INV2_P_W = 1.68
 INV_L = 0.15
+PAIR_W = 5.0          # inject limiter pair and cascode, each drawn as two halves
+LIMIT_L = 0.15
+TAIL_W = 10.0         # ten fingers of 1 um, five on either side of the pair
+TAIL_NF = 10
+TAIL_L = 0.5
+KEY_W = 4.2           # two halves
+LIMIT_R = {"bias": (0.35, 54.0, 6), "load": (1.0, 14.5, 2), "series": (1.0, 7.0, 1)}  # width, length, bars
+GB_R = (0.35, 22.0, 4)
+GATE_C = 2.5
+COUPLE_C = 10.0
+GB_C = 5.0
+EN_C = 12.25
+EN_W = 1.0            # inject reference enable
+LEAK_W = 0.42
+LEAK_L = 20.0
+REN_W = 2.0
+REN_L = 0.35
+MIRROR_W = 16.0       # eight fingers, rpd and rpo interleaved
+MIRROR_L = 2.0
+MIRROR_NF = 8
+RNC_W = 0.5
+RND_W = 1.0
+RND_L = 0.5
+RNS_W = 0.42
 
 # LAYERS
 LAYERS = {
@@ -36,7 +58,7 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
-    "lvtn": (125, 44), "met1_label": (68, 5), "met2_label": (69, 5),
+    "lvtn": (125, 44), "met1_label": (68, 5), "met2_label": (69, 5), "met4_label": (71, 5),
 }
 
 # RULES AND PITCHES (um)
@@ -49,6 +71,7 @@ HEAD = 2.1            # poly resistor head beyond the polyres marker
 BAR_GAP = 1.0
 CAP_GAP = 2.5
 CAP_CLEAR = 2.0       # capm to the nearest met3 pad
+MIM_GAP = 2.0         # between the capm of two MIMs side by side, for Magic's capm.11
 TAP = 0.41
 WELL_GAP = 1.6        # extra room on either side of an n-well edge
 
@@ -140,11 +163,13 @@ class Channel:
 
 # DEVICES
 def mos(sheet, x0, y0, width, nets, gate, channel, kind="n", lvt=False, length=SWITCH_L):
-    """One transistor of len(nets) - 1 fingers of width, source and drain strips routed to channel."""
+    """One transistor of len(nets) - 1 fingers of width, source and drain strips routed to channel.
+    A strip or gate whose net the channel does not carry is covered in met1 for local wiring, and a
+    strip of net None is left uncontacted, for two gates in series."""
     fingers = len(nets) - 1
     x1 = x0 + (fingers + 1) * SD + fingers * length
     y1 = y0 + width
-    below = channel.y[nets[0]] < y0
+    below = channel.top < y0
     sheet.box("diff", x0, y0, x1, y1)
     sheet.box("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     if lvt:
@@ -163,18 +188,26 @@ def mos(sheet, x0, y0, width, nets, gate, channel, kind="n", lvt=False, length=S
         sheet.square("licon", x, middle, 0.17)
         sheet.square("mcon", x, middle, 0.17)
     stub = x0 - GAP / 2
-    sheet.box("met1", stub - STUB / 2, bar[0], x1, bar[1])
-    channel.stub(stub, middle, gate)
+    if gate in channel.y:
+        sheet.box("met1", stub - STUB / 2, bar[0], x1, bar[1])
+        channel.stub(stub, middle, gate)
+    else:
+        sheet.box("met1", x0, bar[0], x1, bar[1])
 
     # source and drain strips
     cuts = spread(y0 + 0.06, y1 - 0.06, 0.17, 0.36)
     for k, net in enumerate(nets):
         x = x0 + SD / 2 + k * (SD + length)
+        if net is None:
+            continue
         for y in cuts:
             sheet.square("licon", x, y, 0.17)
             sheet.square("mcon", x, y, 0.17)
         sheet.box("li", x - 0.085, cuts[0] - 0.165, x + 0.085, cuts[-1] + 0.165)
-        channel.stub(x, cuts[-1] + 0.145 if below else cuts[0] - 0.145, net)
+        if net in channel.y:
+            channel.stub(x, cuts[-1] + 0.145 if below else cuts[0] - 0.145, net)
+        else:
+            sheet.box("met1", x - STUB / 2, cuts[0] - 0.145, x + STUB / 2, cuts[-1] + 0.145)
     return x1
 
 
@@ -205,17 +238,21 @@ def ring(sheet, x0, y0, x1, y1, net="vss"):
 
 
 def res_head(sheet, x0, width, y_edge, outward, net, channel):
-    """Contact head of a poly resistor beyond y_edge (outward +1 up, -1 down), stubbed to channel."""
+    """Contact head of a poly resistor beyond y_edge (outward +1 up, -1 down), stubbed to channel,
+    left in li alone where net is None, and in met1 where the channel does not carry net."""
     far = y_edge + outward * HEAD
     sheet.box("li", x0, y_edge, x0 + width, far)
-    sheet.box("met1", x0, far - outward * 0.5, x0 + width, far)
     slots = spread(x0 + 0.08, x0 + width - 0.08, 0.19, 0.71)
     for x in slots:
         sheet.box("licon", x - 0.095, y_edge + outward * 0.02, x + 0.095, y_edge + outward * 2.02)
+    if net is None:
+        return
+    sheet.box("met1", x0, far - outward * 0.5, x0 + width, far)
     cut_y = far - outward * 0.25
     for x in spread(x0 + 0.09, x0 + width - 0.09, 0.17, 0.36):
         sheet.square("mcon", x, cut_y, 0.17)
-    channel.stub(x0 + width / 2, cut_y, net, min(width, STUB))
+    if channel is not None and net in channel.y:
+        channel.stub(x0 + width / 2, cut_y, net, min(width, STUB))
 
 
 def res_bar(sheet, x0, width, length, top_net, bottom_net, top, bottom):
@@ -238,6 +275,37 @@ def res_array(sheet, x0, order, sizes, ends, top, bottom):
     return x - BAR_GAP
 
 
+def res_chain(sheet, x0, y_end, size, ends, channel, side=1):
+    """One resistor of size (width, length, bars) as bars side by side, joined in li alternately at
+    the far and the near side. Its first end is at y_end, where the bars hang from (side 1) or stand
+    on (side -1); the second is there too for an even number of bars, else at the far side."""
+    width, length, bars = size
+    far = y_end - side * length / bars
+    for k in range(bars):
+        x = x0 + k * (width + BAR_GAP)
+        sheet.box("polyres", x, min(y_end, far), x + width, max(y_end, far))
+        sheet.box("poly", x, min(y_end, far) - HEAD, x + width, max(y_end, far) + HEAD)
+        last = k == bars - 1
+        near_net = ends[0] if k == 0 else ends[1] if last and bars % 2 == 0 else None
+        far_net = ends[1] if last and bars % 2 else None
+        res_head(sheet, x, width, y_end, side, near_net, channel)
+        res_head(sheet, x, width, far, -side, far_net, channel)
+        if k % 2:
+            sheet.box("li", x - BAR_GAP, far, x, far - side * HEAD)
+        elif k:
+            sheet.box("li", x - BAR_GAP, y_end, x, y_end + side * HEAD)
+    return x0 + bars * (width + BAR_GAP) - BAR_GAP
+
+
+def via_stack(sheet, x, y, top):
+    """Cuts and pads from met1 up to top (met2, met3 or met4) at (x, y)."""
+    for cut, pad, metal in (("via1", 0.15, "met2"), ("via2", 0.2, "met3"), ("via3", 0.2, "met4")):
+        sheet.square(cut, x, y, pad)
+        sheet.square(metal, x, y, 0.5)
+        if metal == top:
+            return
+
+
 def res_bbox(x0, x1, lengths):
     return x0 - 0.2, -HEAD - 0.2, x1 + 0.2, max(lengths) + HEAD + 0.2
 
@@ -247,16 +315,21 @@ def res_markers(sheet, x0, y0, x1, y1):
         sheet.box(layer, x0, y0, x1, y1)
 
 
-def mim(sheet, x0, y0, side, top_net, bottom_net, channel):
-    """MIM capacitor with its capm corner at (x0, y0), strapped down to channel."""
+def mim(sheet, x0, y0, side, top_net, bottom_net, channel, top_channel=None, flip=False):
+    """MIM capacitor with its capm corner at (x0, y0), its bottom plate strapped to channel and its top
+    plate to top_channel (channel if None). A plate is left for local wiring where its channel is
+    None or False. flip swaps the two straps."""
     sheet.box("capm", x0, y0, x0 + side, y0 + side)
     sheet.box("met3", x0 - 0.2, y0 - 0.2, x0 + side + 0.2, y0 + side + 0.2)
     sheet.box("met4", x0, y0, x0 + side, y0 + side)
     for x in spread(x0 + 0.14, x0 + side - 0.14, 0.2, 0.4):
         for y in spread(y0 + 0.14, y0 + side - 0.14, 0.2, 0.4):
             sheet.square("via3", x, y, 0.2)
-    channel.strap3(x0 + round(0.25 * side, 2), y0 - 0.2, bottom_net)
-    channel.strap4(x0 + round(0.75 * side, 2), y0 + 0.5, top_net)
+    near, far = (0.75, 0.25) if flip else (0.25, 0.75)
+    if channel:
+        channel.strap3(x0 + round(near * side, 2), y0 - 0.2, bottom_net)
+    if top_channel is not False and (top_channel or channel):
+        (top_channel or channel).strap4(x0 + round(far * side, 2), y0 + 0.5, top_net)
 
 
 def mim_row(sheet, xc, y0, caps, channel):
@@ -267,6 +340,14 @@ def mim_row(sheet, xc, y0, caps, channel):
         mim(sheet, x, y0, side, top_net, bottom_net, channel)
         x += side + CAP_GAP
     return y0 + max(side for side, _, _ in caps)
+
+
+def riser(sheet, x, net, channels):
+    """A met3 column at x joining net's first track in each of channels."""
+    ys = [channel.nearest(net, x, channel.y[net]) for channel in channels]
+    sheet.box("met3", x - 0.25, min(ys) - 0.25, x + 0.25, max(ys) + 0.25)
+    for y in ys:
+        sheet.square("via2", x, y, 0.2)
 
 
 # CELLS
@@ -329,94 +410,218 @@ def lo_rccr():
     return sheet
 
 
+def span(nets, length):
+    return len(nets) * SD + (len(nets) - 1) * length
+
+
 def inject_side(rf, sa, sb, key, inverted, driven):
     """Devices of one side from the outside in, as (kind, lvt, width, length, nets, gate): the
     switch nfets and one key chain's nfet, then in the well its pfets and the switch pfets."""
-    switches = [(rf, sa, "qd", "qb"), (sa, "vcm_rf", "qb", "qd"), (rf, sb, "id", "ib"), (sb, "vcm_rf", "ib", "id")]
-    outside = [("n", True, PASS_N_W, PASS_N_L, [a, b], gate) for a, b, gate, _ in switches]
+    switches = [(rf, sa, "qd", "qb", True), (sa, "vcm_rf", "qb", "qd", False),
+                (rf, sb, "id", "ib", True), (sb, "vcm_rf", "ib", "id", False)]
+    outside = [("n", True, SERIES_N_W if series else SHUNT_N_W, PASS_N_L, [a, b], gate) for a, b, gate, _, series in switches]
     outside += [("n", False, INV1_N_W, INV_L, [inverted, "vss"], key),
                 ("n", False, INV2_N_W, INV_L, ["vss", driven], inverted)]
     inside = [("p", False, INV1_P_W, INV_L, [inverted, "vdd"], key),
               ("p", False, INV2_P_W, INV_L, ["vdd", driven], inverted)]
-    inside += [("p", True, PASS_P_W, PASS_P_L, [a, b], gate) for a, b, _, gate in switches]
+    inside += [("p", True, SERIES_P_W / 2, PASS_P_L, [a, b, a], gate) if series else ("p", True, SHUNT_P_W, PASS_P_L, [a, b], gate)
+               for a, b, _, gate, series in switches]
     return outside, inside
+
+
+def limiter(sheet, xc, y_row, tag, key, channel, switch):
+    """One limiter about xc: its devices in a row at y_row over channel, the bias resistors and gate
+    MIMs over the row, the load and series resistors under the channel and the coupling MIMs under
+    them. Gate, drain and y nodes are wired locally, off the channel. The right half mirrors the
+    left with p and n swapped. Returns the lowest y drawn."""
+    net = {role: role.format(tag) for role in ("h{}_p", "h{}_n", "o{}_p", "o{}_n", "y{}_p", "y{}_n", "l{}_p", "l{}_n")}
+    t, tc, ts = f"t{tag}", f"tc{tag}", f"ts{tag}"
+    swap = {net["h{}_p"]: net["h{}_n"], net["o{}_n"]: net["o{}_p"]}
+    swap |= {b: a for a, b in swap.items()}
+
+    # DEVICES
+    # left half from the outside in; the pair drains are the middle strips
+    left = [(False, KEY_W / 2, LIMIT_L, ["vss", ts], key),
+            (False, TAIL_W / TAIL_NF, TAIL_L, [ts, tc] * (TAIL_NF // 4 + 1), "nc"),
+            (True, PAIR_W / 2, LIMIT_L, [tc, t], "gb"),
+            (True, PAIR_W / 2, LIMIT_L, [t, net["o{}_n"], t], net["h{}_p"])]
+    x = xc - GAP / 2
+    for lvt, width, length, nets, gate in left[::-1]:
+        x0 = x - span(nets, length)
+        mos(sheet, x0, y_row, width, nets, gate, channel, "n", lvt, length)
+        mos(sheet, 2 * xc - x, y_row, width, [swap.get(one, one) for one in nets[::-1]], swap.get(gate, gate), channel, "n", lvt, length)
+        x = x0 - GAP
+    for tap in (x - TAP, 2 * xc - x):  # substrate taps at both ends, for latch-up
+        tap_strip(sheet, tap, y_row, tap + TAP, y_row + PAIR_W / 2)
+        channel.stub(tap + TAP / 2, y_row + 0.5, "vss")
+
+    # common source of the pair and cascodes, in met2 across the row
+    x_tail = GAP / 2 + 3 * SD + 2 * LIMIT_L + GAP + SD / 2  # the cascodes' drains
+    sheet.box("met2", xc - x_tail - 0.16, y_row + 0.24, xc + x_tail + 0.16, y_row + 0.56)
+    for k in (SD / 2, 2.5 * SD + 2 * LIMIT_L):
+        for x in (-x_tail, -GAP / 2 - k, GAP / 2 + k, x_tail):
+            sheet.square("via1", xc + x, y_row + 0.4, 0.15)
+
+    # BIAS RESISTORS AND GATE MIMS OVER THE ROW
+    # Each gate node is the pair's gate bar and the bias resistor's inner head, both under the
+    # gate MIM's bottom plate and joined to it by vias, so the LO sees as little wiring as it can.
+    bias = LIMIT_R["bias"]
+    y_gate = y_row + PAIR_W / 2 + 0.485
+    y_head = y_gate + 1.285  # far end of the bias heads, clear of the gate bars' poly
+    y_link = y_head + 0.25
+    pitch = bias[0] + BAR_GAP
+    for s, gate, port in ((-1, net["h{}_p"], net["l{}_p"]), (1, net["h{}_n"], net["l{}_n"])):
+        inner = xc + s * (3.65 + bias[0] / 2)
+        outer = inner + s * (bias[2] - 1) * pitch
+        res_chain(sheet, min(inner, outer) - bias[0] / 2, y_head + HEAD, bias, (gate, "gb")[::s], None, side=-1)
+        via_stack(sheet, outer, y_link, "met3")
+        channel.strap3(outer, y_link + 0.25, "gb")
+        x_via = xc + s * 1.2
+        x_cap = inner - s * (0.3 + GATE_C / 2)
+        y_cap = y_gate + 0.3
+        mim(sheet, x_cap - GATE_C / 2, y_cap, GATE_C, port, gate, None, top_channel=False)
+        sheet.box("met3", x_via - s * 0.375, y_gate - 0.25, inner + s * 0.25, y_link + 0.25)
+        via_stack(sheet, x_via, y_gate, "met3")
+        via_stack(sheet, inner, y_link, "met3")
+        sheet.label("met4_label", port, x_cap, y_cap + GATE_C / 2)
+    span_x = 3.65 + bias[2] * pitch - BAR_GAP + 0.2
+    res_markers(sheet, xc - span_x, y_head - 0.2, xc + span_x, y_head + 2 * HEAD + bias[1] / bias[2] + 0.2)
+
+    # LOAD AND SERIES RESISTORS UNDER THE CHANNEL, COUPLING MIMS UNDER THEM
+    # Each drain is one met1 line straight down across the channel to the joined heads of its
+    # load and series resistors; each series resistor's far head takes the coupling MIM's top plate.
+    load, series = LIMIT_R["load"], LIMIT_R["series"]
+    top = channel.bottom - 1.1 - HEAD
+    y_series = top - series[1] / series[2] - HEAD + 0.25
+    y_mim = top - load[1] / load[2] - HEAD - 1.35 - COUPLE_C
+    for s, drain, y, switched in ((-1, net["o{}_n"], net["y{}_n"], f"s{'a' if tag == 'q' else 'b'}_n"),
+                                  (1, net["o{}_p"], net["y{}_p"], f"s{'a' if tag == 'q' else 'b'}_p")):
+        x_series = xc + s * (0.6 + series[0] / 2)
+        res_chain(sheet, x_series - series[0] / 2, top, series, (drain, y), channel)
+        x_load = xc + s * (2.6 + load[0] + BAR_GAP / 2)
+        res_chain(sheet, x_load - load[0] - BAR_GAP / 2, top, load, (drain, "vdd")[::s], channel)
+        sheet.box("met1", xc + s * 0.6, top + HEAD - 0.5, xc + s * (2.6 + load[0]), top + HEAD)
+        x_drain = xc + s * (GAP / 2 + 1.5 * SD + LIMIT_L)
+        sheet.box("met1", x_drain - STUB / 2, top + HEAD, x_drain + STUB / 2, y_row + PAIR_W / 2)
+        mim(sheet, xc + s * MIM_GAP / 2 - (COUPLE_C if s < 0 else 0), y_mim, COUPLE_C, y, switched, switch, top_channel=False, flip=s > 0)
+        via_stack(sheet, x_series, y_series, "met4")
+        sheet.box("met4", x_series - 0.25, y_mim + COUPLE_C - 0.2, x_series + 0.25, y_series + 0.25)
+    res_markers(sheet, xc - 5.8, top - load[1] / load[2] - HEAD - 0.2, xc + 5.8, top + HEAD + 0.2)
+    return y_mim - 0.2
 
 
 def inject():
     sheet = Sheet("inject")
-    sizes = {name: (PATH_R_W, PIN_R_L if name.startswith("ra") else GATE_R_L)
-             for name in ("ra_p", "rb_p1", "rb_p2", "ra_n", "rb_n1", "rb_n2")}
-    ends = {"ra_p": ("lo_p", "ya_p"), "rb_p1": ("li_p", "yb_p1"), "rb_p2": ("lq_n", "yb_p2"),
-            "ra_n": ("lo_n", "ya_n"), "rb_n1": ("li_n", "yb_n1"), "rb_n2": ("lq_p", "yb_n2")}
-    order = ["ra_p", "rb_p1", "rb_p2", "rb_p2", "rb_p1", "ra_p"]  # common centroid on each side
-    mirrored = [name.replace("_p", "_n") for name in order[::-1]]
-    lengths = [PIN_R_L / 2, GATE_R_L / 2]
-    res_width = len(order) * PATH_R_W + (len(order) - 1) * BAR_GAP
+    pitch = 29.0  # between the two limiters
+    left, right = -31.2, 31.2
+    x1, x2 = left + TAP + 0.2, right - TAP - 0.2
 
-    # p side from the left, the n side its mirror image about the n-tap
+    # LIMITERS
+    # Q on the left and I on the right, alike; each one's own nets share a track, Q's on the left
+    l_nets = ["tcq tci", "tsq tsi", "qd id", "vss", "nc", "gb", "vdd"]
+    limit = Channel(sheet, 0, l_nets, x1, x2)
+    y_row = limit.top + 0.5
+
+    # SWITCHES AND KEY INVERTERS
+    # p side from the left, the n side its mirror image about the n-tap at x = 0
+    s_nets = ["rf_p", "rf_n", "vcm_rf", "sa_p sb_n", "sa_n", "sb_p", "vss", "qb", "qd", "ib", "id", "key_q key_i", "vdd"]
+    bias = LIMIT_R["bias"]
+    s_top = y_row + PAIR_W / 2 + 0.485 + 1.285 + 2 * HEAD + bias[1] / bias[2] + 0.7 + TRACK + (len(s_nets) - 1) * PITCH
+    switch = Channel(sheet, s_top, s_nets, x1, x2, ports=["rf_p", "rf_n", "vcm_rf", "key_q", "key_i", "vdd"])
     outside, inside = inject_side("rf_p", "sa_p", "sb_p", "key_q", "qb", "qd")
-    x, places = 0.5, []
+    x, places = 0.0, []
     for k, device in enumerate(outside + inside):
         if k == len(outside):
             x += WELL_GAP
             well_x = x - 0.8
         places.append((x, device))
-        x += 2 * SD + device[3] + GAP
+        x += span(device[4], device[3]) + GAP
     centre = x + TAP / 2
+    well_x -= centre
+    places = [(x - centre, device) for x, device in places]
     outside, inside = inject_side("rf_n", "sa_n", "sb_n", "key_i", "ib", "id")
-    places += [(2 * centre - x - 2 * SD - device[3], device) for (x, _), device in zip(places, outside + inside)]
-    width = 2 * centre
-    left, right = -3.0, width + 3.0
-
-    # switches on the RF tracks, resistors and MIMs under the LO tracks
-    # A p net and its n twin share one track, so each couples alike into rf_p and rf_n and what
-    # leaks through stays common mode.
-    nets = ["rf_p", "rf_n", "vcm_rf", "sa_p sa_n", "sb_p sb_n", "vss", "qb", "qd", "ib", "id", "key_q key_i", "vdd",
-            "vss", "lo_p lo_n", "li_p li_n", "lq_n lq_p", "ya_p ya_n", "yb_p1 yb_n1", "yb_p2 yb_n2"]
-    ports = ["lo_p", "lo_n", "li_p", "li_n", "lq_p", "lq_n", "rf_p", "rf_n", "key_i", "key_q", "vcm_rf", "vdd"]
-    top = Channel(sheet, max(lengths) + HEAD + 0.6 + len(nets) * PITCH, nets, left + TAP + 0.2, right - TAP - 0.2,
-                  ports=ports)
-    bottoms = []
-    for x0, names in ((0, order), (width - res_width, mirrored)):
-        links = [f"{name}_mid" for name in dict.fromkeys(names)]
-        bottom = Channel(sheet, -HEAD - 0.6, links, x0 - 1.0, x0 + res_width + 1.0)
-        x1 = res_array(sheet, x0, names, sizes, ends, top, bottom)
-        res_markers(sheet, *res_bbox(x0, x1, lengths))
-        bottoms.append(bottom)
-
-    # MIMs beside the resistors, so the y nodes stay short
-    cap_row = 3 * PATH_C + 2 * CAP_GAP
-    y_cap = top.bottom - CAP_CLEAR - PATH_C
-    caps = [(PATH_C, "ya_p", "sa_p"), (PATH_C, "yb_p1", "sb_p"), (PATH_C, "yb_p2", "sb_p")]
-    mim_row(sheet, res_width + 1.0 + cap_row / 2, y_cap, caps, top)
-    caps = [(PATH_C, "yb_n2", "sb_n"), (PATH_C, "yb_n1", "sb_n"), (PATH_C, "ya_n", "sa_n")]
-    mim_row(sheet, width - res_width - 1.0 - cap_row / 2, y_cap, caps, top)
-
-    y_base = top.top + 0.5
+    places += [(-x - span(device[4], device[3]), device) for (x, _), device in zip(places, outside + inside)]
+    y_base = switch.top + 0.5
     for x, (kind, lvt, size, length, sd, gate) in places:
-        mos(sheet, x, y_base, size, sd, gate, top, kind, lvt, length)
+        mos(sheet, x, y_base, size, sd, gate, switch, kind, lvt, length)
+    y_well = y_base + SERIES_P_W / 2 + 1.27
+    sheet.box("nwell", well_x, y_base - 0.6, -well_x, y_well)
+    tap_strip(sheet, -TAP / 2, y_base, TAP / 2, y_base + 2.0, kind="n")
+    switch.stub(0, y_base + 0.5, "vdd")
+    y_tap = y_base + SERIES_N_W + 1.07  # substrate tap over the nfets, for latch-up, joined to the ring
+    outer, inner = places[0][0] - 0.8, well_x - WELL_GAP
+    for xa, xb, ring_x in ((outer, inner, left + TAP), (-inner, -outer, right - TAP)):
+        tap_strip(sheet, xa, y_tap, xb, y_tap + TAP)
+        sheet.box("met1", min(xa, ring_x), y_tap, max(xb, ring_x), y_tap + TAP)
+    ceiling = max(y_tap + TAP, y_well) + 1.0
 
-    # wells and taps
-    y_well = y_base + PASS_P_W + 1.27
-    box = (left, bottoms[0].bottom - 1.5, right, y_well + 0.5 + TAP)
-    sheet.box("nwell", well_x, y_base - 0.6, width - well_x, y_well)
-    tap_strip(sheet, centre - TAP / 2, y_base, centre + TAP / 2, y_base + 2.0, kind="n")
-    top.stub(centre, y_base + 0.5, "vdd")
-    y_tap = y_base + PASS_N_W + 1.07  # substrate tap over the nfets, for latch-up
-    for x1, x2 in ((places[0][0] - 0.8, well_x - WELL_GAP), (width - well_x + WELL_GAP, width - places[0][0] + 0.8)):
-        tap_strip(sheet, x1, y_tap, x2, y_tap + TAP)
-        strap = x1 if x1 < centre else x2 - TAP
-        sheet.box("met1", strap, y_tap, strap + TAP, box[3])
+    for xc, tag, key in ((-pitch / 2, "q", "qd"), (pitch / 2, "i", "id")):
+        floor = limiter(sheet, xc, y_row, tag, key, limit, switch)
 
-    # ring to the vss tracks at both ends of the channel
+    # REFERENCE
+    # enables and mirror nfets, then in the well the enable pfet and the interleaved mirror pair
+    nfets = [(False, EN_W, PASS_N_L, ["en_n", "vss"], "qd"), (False, EN_W, PASS_N_L, ["vss", "en_n"], "id"),
+             (False, RNS_W, PASS_N_L, ["nbs", "vss"], "vdd"), (False, RND_W, RND_L, ["nd", "nbs"], "nc"),
+             (True, RNC_W, PASS_N_L, ["nc", "nd"], "gb")]
+    fingers = ["ib_inj", "ref_s", "gb", "ref_s"] * (MIRROR_NF // 4) + ["ib_inj"]
+    pfets = [(False, REN_W, REN_L, ["ref_s", "vdd"], "en_n"), (True, 2 * MIRROR_W / MIRROR_NF, MIRROR_L, fingers, "ib_inj")]
+    r_nets = ["ref_s", "ib_inj", "nd", "nbs", "qd id", "en_n", "vss", "gb", "nc", "vdd"]
+    mirror_h = 2 * MIRROR_W / MIRROR_NF
+    y_ref = floor - 1.0 - mirror_h - 1.27
+    ref = Channel(sheet, y_ref - 0.5, r_nets, x1, x2, ports=["ib_inj"])
+    total = sum(span(d[3], d[2]) + GAP for d in nfets + pfets) + WELL_GAP + 2 * (TAP + GAP)
+    x = x_ref = -total / 2
+    for lvt, width, length, nets, gate in nfets:
+        mos(sheet, x, y_ref, width, nets, gate, ref, "n", lvt, length)
+        x += span(nets, length) + GAP
+    tap_strip(sheet, x_ref - 1.6, y_ref + EN_W + 1.07, x - GAP, y_ref + EN_W + 1.07 + TAP)
+    ref.stub(x_ref - 1.3, y_ref + EN_W + 1.07 + TAP / 2, "vss")
+    x += WELL_GAP
+    well = x - 0.8
+    taps = [x]
+    x += TAP + GAP
+    for lvt, width, length, nets, gate in pfets:
+        mos(sheet, x, y_ref, width, nets, gate, ref, "p", lvt, length)
+        x += span(nets, length) + GAP
+    taps.append(x)
+    for tap in taps:
+        tap_strip(sheet, tap, y_ref, tap + TAP, y_ref + mirror_h, kind="n")
+        ref.stub(tap + TAP / 2, y_ref + 0.5, "vdd")
+    sheet.box("nwell", well, y_ref - 0.6, x + TAP + 0.8, y_ref + mirror_h + 1.27)
+
+    # leakers in series under the channel, one diffusion with the shared node left uncontacted,
+    # and an n-tap strip along them
+    y_leak = ref.bottom - 0.5 - LEAK_W
+    x_leak = -26.0
+    x = mos(sheet, x_leak, y_leak, LEAK_W, ["en_n", None, "vdd"], "vss", ref, "p", False, LEAK_L)
+    y_ntap = y_leak - 0.67 - 0.4 - TAP
+    tap_strip(sheet, x_leak - 0.3, y_ntap, x + 1.2, y_ntap + TAP, kind="n")
+    ref.stub(x + 0.9, y_ntap + TAP / 2, "vdd")
+    sheet.box("nwell", x_leak - 0.8, y_ntap - 0.3, x + 1.6, y_leak + LEAK_W + 0.4)
+
+    # gb divider resistor beside them, the enable and gb MIMs under them
+    r_top = ref.bottom - 1.1 - HEAD
+    x_gb = x + 3.1
+    x_end = res_chain(sheet, x_gb, r_top, GB_R, ("gb", "nc"), ref)
+    res_markers(sheet, x_gb - 0.2, r_top - GB_R[1] / GB_R[2] - HEAD - 0.2, x_end + 0.2, r_top + HEAD + 0.2)
+    y_cap = y_ntap - 1.0 - EN_C
+    mim(sheet, -22.0, y_cap, EN_C, "en_n", "vdd", ref)
+    mim(sheet, -6.0, y_cap + EN_C - GB_C, GB_C, "gb", "vss", ref)
+
+    # RISERS AND RING
+    channels = [switch, limit, ref]
+    for x, net in ((-28.6, "vdd"), (-29.4, "qd"), (28.6, "vdd"), (29.4, "id")):
+        riser(sheet, x, net, channels)
+    for x, net in ((-0.5, "gb"), (0.5, "nc")):
+        riser(sheet, x, net, [limit, ref])
+    box = (left, y_cap - 0.2 - 1.5 - TAP, right, ceiling + TAP)
     ring(sheet, *box)
-    for y in [track for net, track in top.tracks if net == "vss"]:
-        for x1, x2, via in ((left + TAP, left + TAP + 1.0, left + TAP + 0.6), (right - TAP - 1.0, right - TAP, right - TAP - 0.6)):
-            sheet.box("met1", x1, y - TRACK / 2, x2, y + TRACK / 2)
-            sheet.square("via1", via, y, 0.15)
-    top.finish()
-    for bottom in bottoms:
-        bottom.finish()
+    for channel in channels:
+        for y in [track for net, track in channel.tracks if net == "vss"]:
+            for xa, xb, via in ((left + TAP, left + TAP + 1.0, left + TAP + 0.6), (right - TAP - 1.0, right - TAP, right - TAP - 0.6)):
+                sheet.box("met1", xa, y - TRACK / 2, xb, y + TRACK / 2)
+                sheet.square("via1", via, y, 0.15)
+        channel.finish()
     return sheet
 
 

@@ -5,8 +5,9 @@ antenna port drives two passive NMOS switching quads, I and Q, which carry no DC
 differential +4 dBm LO reaches their gates through an off-chip L-match and an on-chip RC-CR network.
 Each quad feeds an AC-coupled, capacitive-feedback baseband stage on a folded-cascode OTA with
 continuous-time CMFB and a fast-settle reset. A mirror bias tree with power-down takes a 10 uA
-reference. In test mode a switch pair keys a copy of the LO through a MIM divider into the mixer
-input, so that a tester with only an LO and a few digital pins can measure the receive gain. A
+reference. In test mode two limiters on the quads' gates, whose level a copy of the reference
+sets, are keyed in turn into the mixer input through MIM couplings and switch pairs, so that a
+tester with only an LO and a few digital pins can measure each channel's receive gain. A
 small SystemVerilog sequencer times the wake-up and keys the injection.
 
 The passive mixer with a balun at its input and the RC-CR quadrature LO follow "Design of a

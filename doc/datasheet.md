@@ -158,13 +158,15 @@ The drawn core, with the two quads, the RC-CR network and the injection pair:
 ## Loopback test
 
 The loopback test measures each channel's receive gain with no RF source. In test mode rx_seq keys
-two injection paths in turn, each a copy of the LO coupled through res_high_po and MIM branches
-and a transmission gate into the RF pins. The Q path (from the LO pins) lands mostly on the Q
-channel, and the I path (from the quad gates) mostly on the I channel. Each path's key is the
-2 MHz square wave, so each channel carries a 2 MHz tone while its path is keyed. The two paths are
-equivalent to tones of 1.77 mV (Q path) and 1.13 mV (I path) of available source voltage at the
-50 ohm port. These nominal injections are constants of the design and are never adjusted per
-part or per corner.
+two injection paths in turn. Each path is an NMOS limiter driven through small MIMs by one quad's
+gate pair, with a copy of the 10 uA reference as its tail and resistor loads, coupled through a
+series resistor, a DC block and a transmission gate into the RF pins. The limiter switches fully,
+so a path's current is set by the reference and its resistors and not by the LO level. The I path
+(from the I gates) lands mostly on the I channel and the Q path mostly on the Q channel. Each
+path's key is the 2 MHz square wave, so each channel carries a 2 MHz tone while its path is
+keyed. The paths are each equivalent to a tone of 1.42 mV of available
+source voltage at the 50 ohm port. These nominal injections are constants of the design, centred
+on the spread of the four corners, and are never adjusted per part or per corner.
 
 ### Set-up
 
@@ -181,8 +183,8 @@ part or per corner.
 
 The digitiser needs at least 100 MS/s, 12 bits over +-1 V differential and 30 MHz of bandwidth,
 since the fit below takes the key's harmonics up to the 15th (30 MHz). At the 19 dB pass limit the
-2 MHz amplitude is 15.8 mV (Q channel, Q window) and 10.1 mV (I channel, I window), and a typical
-part gives about 36 and 23 mV.
+2 MHz amplitude is about 12.7 mV on the keyed path's own channel, and a typical part gives about
+29 mV there.
 
 ### Sequence
 
@@ -200,13 +202,13 @@ part gives about 36 and 23 mV.
 Each channel's loopback gain follows from both windows, whatever angle each path lands at. With
 u = 1/G_I^2 and v = 1/G_Q^2,
 
-    (x_Q / 1.77 mV)^2 u + (y_Q / 1.77 mV)^2 v = 1
-    (x_I / 1.13 mV)^2 u + (y_I / 1.13 mV)^2 v = 1
+    (x_Q / 1.42 mV)^2 u + (y_Q / 1.42 mV)^2 v = 1
+    (x_I / 1.42 mV)^2 u + (y_I / 1.42 mV)^2 v = 1
 
 are solved for u and v. Where the two rows are nearly parallel (a condition number over 100) or a
 solution is not positive, as with a dead channel, each gain is taken instead as the root-sum-
-square of its two amplitudes over the nominals: G_I^2 = (x_Q / 1.77 mV)^2 + (x_I / 1.13 mV)^2, and
-likewise for G_Q with y. The paths land 0 to 34 degrees (I path) and 78 to 83 degrees (Q path)
+square of its two amplitudes over the nominals: G_I^2 = (x_Q / 1.42 mV)^2 + (x_I / 1.42 mV)^2, and
+likewise for G_Q with y. The paths land 0 to 7 degrees (I path) and 83 to 88 degrees (Q path)
 from the I axis over the corners (`make check`). The tester records G_I and G_Q in dB.
 
 `benches/procedure.py judge` applies this procedure to a record, and the project's tests apply it

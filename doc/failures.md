@@ -348,3 +348,57 @@ at the model's worst phase off them.
   earlier circuit, while the redesigned LO path converts only 3.29 dB at ss_cold (tone gain
   24.90 dB less baseband gain 21.62 dB in `make check`), so the estimate read low.
 - **Fix:** the constant is 3.2 dB; the row reads 11.2 to 14.9 dB.
+
+## The loopback follows the LO level
+
+- **What failed:** the lo_tolerance bench (the loopback with the LO 1 dB below and then 1 dB
+  above +4 dBm) on the circuit of f5529d2 gave each channel's loopback error as -1.23 dB at tt,
+  +1.32 dB at ss_cold, -1.46 dB at ss_hot and -1.38 dB at ff_hot, against 1 dB.
+- **Cause:** both injection paths were RC and MIM branches driven by the LO pins and the quad
+  gates, so their current was linear in the LO, while the chain's gain falls about 0.6 dB per dB
+  of LO as the quads conduct wider. The error moved about 1 dB per dB of LO level.
+- **Fix:** each path is driven by a key-gated NMOS limiter on its quad's gates, whose output is
+  set by a 10 uA copy of the reference and its load resistor (below).
+
+## A PMOS limiter on the quad gates has no headroom
+
+- **What failed:** the changed plan drove a PMOS pair straight from the quad gates. The gates sit
+  at vb_lo, 0.76 to 0.92 V, and an lvt PMOS needs 0.95 to 1.27 V of source-gate voltage at
+  ss_cold, which leaves the tail no room at 1.62 V (block bench of the limiter).
+- **Fix:** an NMOS pair with its loads to vdd.
+
+## A DC-coupled NMOS limiter starves at the LO crossings
+
+- **What failed:** an NMOS pair on the gates' DC level moved its output 0.16 dB per dB of LO.
+- **Cause:** the common source followed the lower gate down to about 0.2 V at each LO crossing,
+  and the tail left saturation there.
+- **Fix:** the pair's gates are coupled in through 12.5 fF MIMs and biased at 1.06 to 1.15 V from
+  the reference string, so the tail keeps its room. The level then moves at most 0.07 dB for a
+  1 dB step of the LO (block bench, every corner).
+
+## One 0 dBm blocker run at the model's worst phase
+
+- **What failed:** to shorten CI, the two 0 dBm runs of the blocker bench were replaced by one at
+  the carrier model's worst 0 dBm phase. At tt the model put its worst phase on the I alignment
+  (4.16 dB in the model), where the transistors gave 3.09 dB, while the Q alignment gives 3.83 dB
+  (`make check` on 4167501).
+- **Cause:** at 0 dBm the drop moves steeply with the carrier's phase and the model's choice of
+  phase missed the transistors' worst one.
+- **Fix:** the bench keeps both 0 dBm alignments.
+
+## The loopback constants set at typical leave the hot corner at the edge
+
+- **What failed:** with the constants taken so that both channels read no error at tt (1.39 mV
+  for the I path, 1.40 mV for the Q path), the lo_tolerance row read 0.975 dB at ss_hot on the
+  limiter's schematic in the chain.
+- **Cause:** the I path reads 0.4 dB high at ss_hot in the block bench, and the chain adds its
+  own tracking error there.
+- **Fix:** one pair of constants centred on the four corners' spread, neither fitted per corner.
+
+## The case recorder stopped at the dead channels
+
+- **What failed:** `make loopback-cases` stopped after the good part.
+- **Cause:** signoff sim exits with 1 when a row misses, and a dead channel misses the loopback
+  rows by design.
+- **Fix:** the recorder takes the run's waveform and ignores the exit status; a missing waveform
+  still stops it.

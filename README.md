@@ -47,8 +47,14 @@ enabled reruns the settle sequence.
 ## Results
 
 The main table is the whole sign-off, `make check` (`signoff run` on each configuration in
-`signoff/`), as `.ci/run` ran it on a clean clone of commit 4167501 with an empty HOME. demod ended
-SIGNOFF OPEN with blocker_drop its only miss, and quad, rccr and inject ended SIGNOFF PASS. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and
+`signoff/`), as `.ci/run` ran it on a clean clone of commit f4d743d with an empty HOME. That run
+did not end green: with `make crossings` running beside it at low priority, the tone bench's four
+nominal-corner runs passed signoff's 20-minute time-out and gave no value, so demod's spec group
+ended in ERROR on function_tt, conv_gain, iq_phase, gate_peak and gate_source_peak. The tone
+bench's time-out is now 45 minutes (as the blocker's), which `.ci/run` has not yet been run with.
+For those rows the table gives the same tone deck's run inside the model bench of the same
+`.ci/run` (its transistor gain and phase), and gate_peak and gate_source_peak keep their figures
+from `.ci/run` on 4167501, marked as such. Every other row is from the run on f4d743d. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and
 cap high), ss_hot (ss, 1.62 V, 85 C, res and cap low), ff_hot (ff, 1.98 V, 85 C, res and cap low).
 
 The source column says what was simulated. "Extracted core" means the whole chain with the drawn
@@ -61,42 +67,44 @@ bench with the RF or LO pads carries the kit's ESD diodes on them, as a pad ring
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | State |
 |---|---|---|---|---|---|---|---|
-| conv_gain, function_tt (dB, worse channel) | at least 18 | 26.50 | 24.90 | 26.33 | 26.83 | extracted core | met |
-| iq_phase (deg) | within 5 | 0.70 | 0.95 | 0.92 | 0.91 | extracted core | met |
-| iq_phase_mismatch, mean -3 sigma to mean +3 sigma of 10 samples (deg) | within 5 | -0.58 to 1.96 | -1.42 to 3.51 | | | extracted core | met |
-| blocker_drop, -5 dBm carrier (dB) | at most 1 | 2.21 | 1.55 | 2.07 | 2.15 | extracted core | open |
-| blocker_drop_0dbm, stretch (dB) | at most 1 | 3.83 | 3.71 | 4.04 | 4.21 | extracted core | missed |
-| loopback error (dB) | within 1 | -0.05 | 0.15 | -0.06 | -0.29 | extracted core | met |
-| wake_up (us) | at most 5 | 0.66 | 0.88 | 0.67 | 0.72 | schematic | met |
+| conv_gain, function_tt (dB, worse channel; the model bench's tone run) | at least 18 | 26.18 | 24.60 | 26.07 | 26.53 | extracted core | met |
+| iq_phase (deg; the model bench's tone run) | within 5 | 0.03 | 0.56 | -0.44 | -0.27 | extracted core | met |
+| iq_phase_mismatch, mean +/- 3 sigma of 10 samples, the end farther from 0 (deg) | within 5 | 1.12 | 1.76 | | | extracted core | met |
+| blocker_drop, -5 dBm carrier (dB) | at most 1 | 2.04 | 1.32 | 1.69 | 1.92 | extracted core | open |
+| blocker_drop_0dbm, stretch (dB) | at most 1 | 3.44 | 3.55 | 3.66 | 3.84 | extracted core | missed |
+| loopback error (dB) | within 1 | -0.03 | 0.28 | -0.56 | -0.43 | extracted core | met |
+| wake_up (us) | at most 5 | 0.64 | 0.95 | 0.67 | 0.72 | schematic | met |
 | supply_current (mA) | at most 1.5 at tt | 1.410 | | | | schematic | met |
 | pd_current at 85 C, stretch (uA) | at most 1 | 0.066 | 0.012 | 0.012 | 0.51 | schematic | met |
 | stability_diff (deg) | at least 60 | 76.7 | 71.7 | 68.3 | 79.0 | schematic | met |
 | stability_cm (deg) | at least 45 | 74.7 | 75.7 | 74.8 | 74.4 | schematic | met |
-| model_gain, model less transistors, worse channel (dB) | within 0.5 | 0.05 | 0.10 | 0.04 | 0.02 | model and extracted core | met |
-| noise_figure, DSB at 2 MHz, estimate (dB) | at most 16 | 12.04 | 11.51 | 13.79 | 13.44 | model | met |
-| loopback_phase, worst over 1000 tag phases (dB) | at most 1 | 0.17 | 0.58 | 0.49 | 0.28 | model | met |
+| model_gain, model less transistors, worse channel (dB) | within 0.5 | 0.05 | 0.09 | 0.04 | 0.01 | model and extracted core | met |
+| noise_figure, DSB at 2 MHz, estimate (dB) | at most 16 | 12.29 | 11.75 | 14.00 | 13.69 | model | met |
+| loopback_phase, loopback_phase_tt, worst over 1000 tag phases (dB) | at most 1 | 0.14 | 0.50 | 0.42 | 0.40 | model | met |
 | sequencer_bench, failures | 0 | 0 | | | | RTL | met |
 | sequencer_reset, unknown outputs | 0 | 0 | | | | RTL | met |
 | sequencer_setup, worst of slow and fast with 5% derate (ns) | at least 0 | 47.40 | | | | flow | met |
 | sequencer_hold, worst of slow and fast with 5% derate (ns) | at least 0 | 0.20 | | | | flow | met |
 | sequencer_drc, violations | 0 | 0 | | | | flow | met |
-| gate_peak (V) | at most 1.95 | 1.56 | 1.66 | 1.47 | 1.54 | extracted core | met |
-| gate_source_peak (V) | at most 1.95 | 1.26 | 1.42 | 1.34 | 1.22 | extracted core | met |
-| gate_over_channel, under the -5 dBm carrier (V) | at most 1.95 | 1.44 | 1.58 | 1.52 | 1.41 | extracted core | met |
-| esd_peak, protection diode conduction (uA) | at most 1 | 0.0002 | 0.0000004 | 0.042 | 0.018 | extracted core | met |
-| blocker_ripple (mV) | at most 20 | 6.0 | 6.5 | 6.3 | 6.4 | extracted core | met |
-| loopback_channel, worse channel (dB) | within 1 | -0.28 | 0.27 | -0.50 | -0.43 | extracted core | met |
-| loopback_channel_gain, weaker channel (dB) | at least 19 | 26.22 | 25.18 | 26.31 | 26.80 | extracted core | met |
+| gate_peak (V; .ci/run on 4167501) | at most 1.95 | 1.56 | 1.66 | 1.47 | 1.54 | extracted core | no value on f4d743d |
+| gate_source_peak (V; .ci/run on 4167501) | at most 1.95 | 1.26 | 1.42 | 1.34 | 1.22 | extracted core | no value on f4d743d |
+| gate_over_channel, under the -5 dBm carrier (V) | at most 1.95 | 1.47 | 1.62 | 1.56 | 1.45 | extracted core | met |
+| esd_peak, protection diode conduction (uA) | at most 1 | 0.0003 | 0.0000005 | 0.054 | 0.024 | extracted core | met |
+| blocker_ripple (mV) | at most 20 | 6.2 | 6.6 | 6.6 | 6.7 | extracted core | met |
+| loopback_channel, worse channel (dB) | within 1 | -0.19 | -0.50 | -0.37 | -0.24 | extracted core | met |
+| loopback_lo_tolerance, worse channel, LO 1 dB low or high (dB) | within 1 | -0.27 | -0.57 | -0.47 | 0.33 | extracted core | met |
+| loopback_channel_gain, loopback_tt, weaker channel (dB) | at least 19 | 25.99 | 24.10 | 25.70 | 26.29 | extracted core | met |
 | tail_headroom (mV) | at least 100 | 497 | 230 | 345 | 752 | schematic | met |
 | saturation_margin (mV) | at least 0 | 83.3 | 61.4 | 47.8 | 68.0 | schematic | met |
 | bb_low_edge, bb_low_edge_tt (kHz) | at most 40, at most 25 at tt | 21.1 | 17.4 | 27.7 | 26.0 | schematic | met |
 | bb_high_edge (MHz) | at least 3 | 8.2 | 9.1 | 8.0 | 7.5 | schematic | met |
-| bias_settle (us) | at most 0.95 | 0.80 | 0.81 | 0.80 | 0.83 | schematic | met |
+| bias_settle (us) | at most 0.95 | 0.82 | 0.85 | 0.80 | 0.83 | schematic | met |
 | stability_vcm (deg) | at least 45 | 47.5 | 47.3 | 65.0 | 50.2 | extracted core | met |
 | nf_dsb_estimate (dB) | at most 16 | 13.2 | 11.2 | 14.9 | 14.9 | schematic | met |
-| quad: switch_on_resistance (ohm) | at most 180 | 63.6 | 50.1 | 79.1 | 73.4 | extracted quad | met |
-| rccr: iq_phase_difference (deg) | 87 to 93 | 89.60 | 90.13 | 89.08 | 89.00 | extracted RC-CR | met |
-| inject: on_off_ratio (dB) | at least 38 | 45.0 | 45.6 | 41.7 | 45.3 | extracted inject | met |
+| quad: switch_on_resistance (ohm; .ci/run on 4167501) | at most 180 | 63.6 | 50.1 | 79.1 | 73.4 | extracted quad | met |
+| rccr: iq_phase_difference (deg; .ci/run on 4167501) | 87 to 93 | 89.60 | 90.13 | 89.08 | 89.00 | extracted RC-CR | met |
+| inject: on_off_ratio (dB; signoff run of inject.toml on f4d743d's drawing) | at least 38 | 60.8 | 60.4 | 58.2 | 61.0 | extracted inject | met |
+| inject: injection_lo_step, level rows, angle, gate load (same run) | see signoff/inject.toml | 0.075 to 0.091 dB; 2.10 to 2.17 mV (Q), 2.09 to 2.22 mV (I); 85 to 92 deg; 5.5 to 6.1 fF | | | | extracted inject | gate load pending |
 
 The sequencer's rows are RTL or flow figures that no transistor corner bears on, so they stand
 at tt. The flow's slow and fast views are sky130_fd_sc_hd ss_n40C_1v60 and ff_n40C_1v95. The rows
@@ -104,22 +112,25 @@ from gate_peak down to nf_dsb_estimate are the project's own, from the design re
 (doc/design_review.rst), and the last three belong to the drawn blocks' own configurations. Every
 open row stands in `signoff/pending` with its reason, and `doc/failures.md` keeps each failure
 met on the way. The four planted faults of demod and the quad's layout fault were caught in the
-same run: bb_fb's feedback capacitors at a tenth of their width miss bb_high_edge (0.96 MHz),
+run on 4167501: bb_fb's feedback capacitors at a tenth of their width miss bb_high_edge (0.96 MHz),
 the RC-CR's Q-arm resistors at half length miss loopback_phase in the model (2.22 dB at ss_cold),
-the I channel's OTA bias left open misses loopback_channel_gain (-9.56 dB at ss_cold), the rising edge of test_mode
-alone rerunning the settle fails sequencer_bench (4498 failures), and the quad's m3 drains on the
-wrong track fail LVS.
+the I channel's OTA bias left open misses loopback_channel_gain (-9.56 dB at ss_cold), the rising
+edge of test_mode alone rerunning the settle fails sequencer_bench (4498 failures), and the quad's
+m3 drains on the wrong track fail LVS. The two loopback faults now name the typical rows
+loopback_tt and loopback_phase_tt, which hold the same figures at tt. In the run on f4d743d the
+feedback capacitors missed bb_high_edge (0.96 MHz), the short Q-arm resistors loopback_phase_tt
+(1.95 dB), and test_mode's rising edge sequencer_bench (4498 failures); OTAFAULT
 
 blocker_drop is unmet at every corner. Its analysis, the bound on the gate swing and the candidate
 table are in doc/carrier_analysis.md, and this pass's three recorded attempts in doc/failures.md.
 Most of the drop is an I/Q split that the carrier makes, not a loss of the wanted sideband: of the
-complex output I + jQ, the wanted component falls 0.96, 0.38, 1.02 and 1.14 dB at tt, ss_cold,
+complex output I + jQ (`.ci/run` on 4167501), the wanted component falls 0.96, 0.38, 1.02 and 1.14 dB at tt, ss_cold,
 ss_hot and ff_hot (wanted_drop_db), while the image rises from -12.3 to +9.5 dB of gain at tt.
 The figure scatters by a few tenths of a dB from run to run of the same circuit: the `make check`
 on 16deb77, whose blocker bench took the carrier's alignment from a transistor run of its own,
 gave 1.78, 2.15, 1.97 and 2.08 dB, and the run of 1c6a2ea's blocker deck at tt, with the phase
 from the model on the LO runs of a 10 ps step, 1.99 dB.
-The figures printed beside the rows, from the same run:
+The figures printed beside the rows, from `.ci/run` on 4167501, before the limiters:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -142,9 +153,40 @@ at the corner's temperature. The model's noise_figure row takes the conversion f
 each corner and reads 0.3 to 1.5 dB lower. Both are estimates from `.noise`, since ngspice has no
 periodic noise analysis.
 
-The drawn core (`make picture`), with the two quads, the RC-CR network and the injection pair:
+The drawn core (`make picture`): one quad, the RC-CR network and the injection cell with its two
+limiters under the switch pairs and its reference at the bottom:
 
 ![Drawn core](doc/core.png)
+
+## Loopback
+
+The datasheet gives the tester's procedure: test_mode before enable, the Q-path window for the
+16 clock cycles from ready and the I-path window for the next 16, a least-squares fit of DC,
+slope and the 2 MHz tone with its harmonics to the 15th over each window, and each channel's gain
+solved from both windows over the constant of 1.42 mV, between 19 and 31 dB.
+`benches/procedure.py judge` applies it to a record, and `make loopback-cases` records three
+parts from the loopback bench at tt (100 MS/s, 12 bits), which tests/test_procedure.py judges:
+
+| Record (make loopback-cases on f4d743d's circuit) | G_I (dB) | G_Q (dB) | Verdict |
+|---|---|---|---|
+| good part | 26.00 | 26.25 | pass |
+| I channel's OTA bias open | -11.70 | 26.21 | fails on I |
+| Q channel's OTA bias open | 26.01 | -9.46 | fails on Q |
+
+The procedure's windows from ready and the bench's windows from key_i agree: on the circuit of
+f5529d2 the procedure gave 26.21 and 26.54 dB where the loopback bench gave 26.22 and 26.54 dB.
+
+The lo_tolerance bench runs the loopback with the LO 1 dB low and, after a step of the LO source
+at an LO zero crossing, 1 dB high, in one external-tone run (3.6 us) and one injection run
+(6.8 us), each fit taking one IF period at least 0.45 us after the step. On the circuit of
+f5529d2 at tt its stepped figures for the LO 1 dB high (I +0.78, Q +0.95 dB) stand within 0.07 dB
+of a separate loopback run with the LO 1 dB high from the start (+0.73 and +0.88 dB).
+
+| Loopback error with the LO 1 dB off (dB), worst channel | tt | ss_cold | ss_hot | ff_hot | Run |
+|---|---|---|---|---|---|
+| RC and MIM branches from the LO pins and the gates (before) | -1.23 | +1.32 | -1.46 | -1.38 | signoff sim on f5529d2's circuit |
+| limiters, schematic in the chain, constants 1.42 mV | -0.24 | +0.56 | +0.77 | -0.76 | signoff sim on the limiter's schematic (44a4772 with the chain of 40fda89) |
+| limiters, drawn (the circuit) | -0.27 | -0.57 | -0.47 | +0.33 | .ci/run on f4d743d |
 
 ## Model
 
@@ -432,30 +474,21 @@ from layout/core.py), `make sim` runs the tone bench at typical and prints its f
 `.ci/run` does all of it from a clean clone. `make logic-bench` and `make flow` run the
 sequencer's bench and flow alone. The recorded runs outside CI are `make model-records`,
 `make carrier-study`, `make lo-power`, `make pins`, `make sequence`, `make step-check`,
-`make sweep-angle`, `make sweep-carrier`, `make crossings` and `make blocker-mismatch`. `make plots` draws the datasheet's plots from `make model-records`
+`make sweep-angle`, `make sweep-carrier`, `make crossings`, `make blocker-mismatch` and
+`make loopback-cases` (the procedure's test records, which are committed). `make plots` draws the datasheet's plots from `make model-records`
 and `make check`, and `make picture` renders doc/core.png.
 
-Bench times at tt, read from the run folders of the `.ci/run` of the results (commit 4167501),
-on the 8-core machine with the other corners and benches running beside them:
-
-| Bench | Runs | Time |
-|---|---|---|
-| tone | 1 transient of 3.2 us at 60 ps | 588 s |
-| blocker | the carrier model's block runs, then 6 transients at once | 799 s |
-| loopback | 2 transients at once | 303 s |
-| model | 6 block runs and 1 tone transient at once, then the model | 200 s |
-| wakeup | 2 transients (27 C and 85 C) | about 15 s |
-| stability | 1 AC run of the stage copies, the chain and bias_gen alone | about 7 s |
-| baseband | AC, .noise and operating point | about 1 s |
-
-The whole of `.ci/run` on a clean clone with an empty HOME took 31 min 31 s on commit 4167501
-(demod's spec group 1432 s, its faults 404 s) and 31 min 53 s on commit e04ba4e (1366 s and
-499 s), over the 30 minutes aimed at. Both ended with demod SIGNOFF OPEN and quad, rccr and inject
-SIGNOFF PASS. The work is bound by the cores: 24 tone transients (the four corners and the two
-mismatch sets of ten), 24 blocker transients, 8 loopback transients and the model bench's runs at
-four corners, and then the faults, of which the I channel's dead OTA reruns the loopback bench and
-the RC-CR's short resistors the model bench at every corner. The commits after 4167501 change
-documents only.
+`.ci/run` on a clean clone of f4d743d with an empty HOME ran with `make crossings` beside it
+at low priority (stopped unfinished after 50 minutes), and its demod spec group took 3720 s: the
+drawn limiters slow every chain transient (receive mode about 1.2 times and test mode about 2.7
+times, doc/failures.md), the new lo_tolerance bench adds a 3.6 us and a 6.8 us transient at each
+corner, and the tone bench's runs at the four corners timed out at 20 minutes among the blocker's
+24 transients. Against that, the tone, blocker and external-tone runs now end at 2.6 us and fit
+one IF period after the release (at tt within 0.006 dB and 0.08 degree of the two-period fit on
+the same waveform), and the planted loopback faults run the typical rows loopback_tt and
+loopback_phase_tt instead of every corner. The runs before the limiters took 31 min 31 s
+(4167501) and 32 min 40 s (f5529d2). `.ci/run` has not been run green on this circuit, and the
+30 minutes aimed at are missed.
 
 ## Layout of the sources
 

@@ -51,8 +51,9 @@ to its reset state 3 cycles later.
 
 ## Electrical characteristics
 
-Every figure below comes from one run of the whole sign-off, `.ci/run` on commit 4167501, at
-four corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high),
+Every figure below comes from one run of the whole sign-off, `.ci/run` on commit 4167501, except
+the three loopback rows and the tag-phase row, which come from `.ci/run` on f4d743d (the limiter
+injection; that run timed out on the tone bench, README), at four corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high),
 ss_hot (ss, 1.62 V, 85 C, low) and ff_hot (ff, 1.98 V, 85 C, low). The worst figure is the one
 nearest its limit. "Extracted" means the whole chain with the drawn quads, RC-CR and injection
 taken from their layout (capacitance only) and the bias, baseband and OTA as schematics with
@@ -68,8 +69,10 @@ tone 2 MHz above a 915 MHz LO of +4 dBm. The RF and LO pads carry the protection
 | I/Q phase error, mean +/- 3 sigma of 10 mismatch samples | within 5 deg | 3.51 deg | ss_cold | -1.42 to 3.51 deg (tt and ss_cold) | extracted |
 | Gain drop with a -5 dBm carrier at the LO frequency | at most 1 dB | **2.15 dB, not met** | ff_hot | 1.55 to 2.15 dB | extracted |
 | Gain drop with a 0 dBm carrier (goal) | at most 1 dB | **4.21 dB, not met** | ff_hot | 3.71 to 4.21 dB | extracted |
-| Loopback gain less external-tone gain | within 1 dB | -0.29 dB | ff_hot | -0.29 to 0.15 dB | extracted |
-| Loopback error, worst over 1000 tag phases | at most 1 dB | 0.58 dB | ss_cold | 0.17 to 0.58 dB | model |
+| Loopback gain less external-tone gain | within 1 dB | -0.56 dB | ss_hot | -0.56 to 0.28 dB | extracted |
+| Each channel's loopback less its own gain | within 1 dB | -0.50 dB | ss_cold | -0.50 to -0.19 dB | extracted |
+| The same with the LO 1 dB low or high | within 1 dB | -0.57 dB | ss_cold | -0.57 to 0.33 dB | extracted |
+| Loopback error, worst over 1000 tag phases | at most 1 dB | 0.50 dB | ss_cold | 0.14 to 0.50 dB | model |
 | Model gain less transistor gain, worse channel | within 0.5 dB | 0.10 dB | ss_cold | 0.02 to 0.10 dB | model and extracted |
 | DSB noise figure at 2 MHz, estimate from .noise | at most 16 dB | 13.79 dB | ss_hot | 11.51 to 13.79 dB | model |
 | Wake-up, enable to output common mode within 10 mV, no LO | at most 5 us | 0.88 us | ss_cold | 0.66 to 0.88 us | schematic |
@@ -151,7 +154,7 @@ final in `make check`):
 
 ![Wake-up](wakeup.png)
 
-The drawn core, with the two quads, the RC-CR network and the injection pair:
+The drawn cells: one quad, the RC-CR network and the injection cell with its two limiters:
 
 ![Drawn core](core.png)
 
@@ -219,11 +222,10 @@ passes, and parts with the I or the Q channel's OTA bias left open fail on that 
 
 A part passes when G_I and G_Q each lie between 19 and 31 dB. The lower limit is the 18 dB
 conversion gain limit plus 1 dB for the tracking of each channel's loopback against its own
-external-tone gain. At the nominal LO the runs show -0.50 to +0.27 dB of tracking error over the
-four corners (loopback_channel), and the error moves about 1 dB per dB of LO level, so the 1 dB
-holds only with the LO within 0.5 dB of +4 dBm: with the LO 1 dB away it reaches -1.46 dB
-(loopback_lo_tolerance, signoff/pending). The upper limit is 31 dB, 4.2 dB above the highest
-conversion gain met at any corner.
+external-tone gain. At the nominal LO `make check` shows -0.50 to -0.19 dB of tracking error over the four
+corners (loopback_channel), and with the LO 1 dB low or high -0.57 to +0.33 dB (loopback_lo_tolerance, `.ci/run` on f4d743d), so
+the test holds with the LO within 1 dB of +4 dBm. The upper limit is 31 dB, about 4 dB above the
+highest conversion gain met at any corner.
 
 ### What a failure points to
 
@@ -232,28 +234,23 @@ conversion gain met at any corner.
 | no 2 MHz tone on either output | no LO, keys not running (rx_seq, test_mode, clk), or pd stuck high |
 | one channel low, the other good | that channel's quad, baseband or OTA bias |
 | both channels low together | LO level or L-match, bias (iref, vdd), or both basebands |
-| a channel high | its baseband feedback capacitors (a gain set by Cin/Cf) or the injection's MIM |
+| a channel high | its baseband feedback capacitors (a gain set by Cin/Cf), or the limiter's reference (ib_inj) |
 | large DC or a drifting output | the baseband reset or its timing (bb_rst, ready) |
 
 ## Not run or not met
 
-- **The -5 dBm carrier costs 1.55 to 2.15 dB** against the 1 dB limit, and a 0 dBm carrier 3.7 to
-  4.2 dB against the 1 dB goal; runs of the same circuit scatter by a few tenths of a dB. The row stays open with its best figure, three recorded attempts
+- **The -5 dBm carrier costs 1.32 to 2.04 dB** against the 1 dB limit, and a 0 dBm carrier 3.4 to
+  3.8 dB against the 1 dB goal (`.ci/run` on f4d743d); runs of the same circuit scatter by a few tenths of a dB. The row stays open with its best figure, three recorded attempts
   of the second pass and the bound on the gate swing (doc/carrier_analysis.md, doc/failures.md).
   Most of the drop is an I/Q split that the carrier makes: the wanted component of I + jQ falls
   0.4 to 1.1 dB.
-- **The loopback tracks the LO level.** Both injection paths are linear in the LO while the
-  chain's gain falls about 0.6 dB per dB of LO, so each channel's loopback error moves about 1 dB
-  per dB and reaches -1.46 dB (ss_hot) with the LO 1 dB away from +4 dBm. The test therefore needs
-  the LO within 0.5 dB at the source. A limiter that takes the LO level out of the injection was
-  tried (doc/failures.md) and is not part of this circuit.
 - **Pad protection:** with the LO running in power-down the LO pins' vss stacks conduct up to
   9.8 uA, and the LO stacks clamp a zap at about 10 V (section Pad protection).
 - **Crossings of process, supply, temperature and R and C that the four corners leave out** were
-  run outside CI (`make crossings` on 1c6a2ea, README). These miss: the loopback where resistors
-  and capacitors move apart (-1.10 and +1.02 dB at tt, each channel -2.16 to +1.58 dB), which the
-  injection's RC replica cannot cancel; the worse channel's loopback at ff, 1.62 V, 85 C with both
-  high (-1.09 dB); and the bias settling at that crossing (1.011 us against 0.95 us).
+  last run on the circuit before the limiters (`make crossings` on 1c6a2ea, README) and not on
+  this one. There the loopback missed where resistors and capacitors move apart, which the
+  limiters' resistor-set level is meant to remove, and the bias settled in 1.011 us at ff,
+  1.62 V, 85 C with res and cap high (vcm_rf's buffer, signoff/pending).
 - **Not run:** mismatch of the loopback and of the model; a layout of the bias, baseband and OTA
   blocks (they are simulated as schematics with estimated wire loads); the flow's LVS, which fails
   as installed; a periodic noise analysis, which ngspice lacks, so every noise figure is an

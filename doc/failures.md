@@ -389,12 +389,34 @@ at the model's worst phase off them.
 ## The loopback constants set at typical leave the hot corner at the edge
 
 - **What failed:** with the constants taken so that both channels read no error at tt (1.39 mV
-  for the I path, 1.40 mV for the Q path), the lo_tolerance row read 0.975 dB at ss_hot on the
-  limiter's schematic in the chain.
+  for the I path, 1.40 mV for the Q path), the lo_tolerance row read 0.975 dB at ss_hot with the
+  limiter's schematic in the chain (signoff sim of the loopback and lo_tolerance benches).
 - **Cause:** the I path reads 0.4 dB high at ss_hot in the block bench, and the chain adds its
   own tracking error there.
-- **Fix:** one pair of constants centred on the four corners' spread, neither fitted per corner.
+- **Fix:** one constant for both paths, 1.42 mV, centred on the four corners' spread of the same
+  runs (worst error 0.75 dB there), fitted neither per corner nor per part.
 
+## An early drawing of the limiter injected 0.9 dB too little
+
+- **What failed:** the chain with the first DRC- and LVS-clean drawing of the limiter read every
+  channel's loopback about 0.9 dB below the schematic's, and the constants centred on those runs
+  came to 1.25 and 1.26 mV.
+- **Cause:** that drawing was revised before it was taken into the product; the drawing that was
+  taken gives each path's level within 0.1 dB of the schematic's in the cell's own bench (2.15
+  and 2.16 mV against 2.14 and 2.15 mV at tt), and the tester records of `make loopback-cases` on
+  it read the good part's channels at 26.0 and 26.3 dB with 1.42 mV, against 26.1 and 26.3 dB of
+  external-tone gain at tt.
+- **Fix:** the constants stay at the schematic's centred 1.42 mV; `make check` judges them on the
+  drawing at every corner.
+
+## The limiter slows the test-mode transients
+
+- **What failed:** with the limiters drawn, a loopback injection run took about 2.7 times its
+  former time, and a receive-mode transient about 1.2 times (lb_ext and lb_inj decks of the same
+  length run side by side).
+- **Cause:** 56 more transistors in the extracted cell, and in test mode the limiters' fast
+  edges at every LO half period hold the time step down.
+- **Fix:** none in this circuit; `.ci/run` grows with it (README).
 ## The case recorder stopped at the dead channels
 
 - **What failed:** `make loopback-cases` stopped after the good part.
@@ -402,3 +424,14 @@ at the model's worst phase off them.
   rows by design.
 - **Fix:** the recorder takes the run's waveform and ignores the exit status; a missing waveform
   still stops it.
+
+## The tone bench timed out in CI
+
+- **What failed:** `.ci/run` on f4d743d ended demod's spec group in ERROR: the tone bench's four
+  runs at the nominal corners passed signoff's 20-minute time-out and gave no value for
+  function_tt, conv_gain, iq_phase, gate_peak and gate_source_peak, while its twenty mismatch
+  samples, started later, finished.
+- **Cause:** they ran beside the blocker's 24 transients and `make crossings` at low priority, on
+  a chain that the drawn limiters make about 1.2 times slower in receive mode.
+- **Fix:** the tone, loopback and lo_tolerance benches have 45 minutes, as the blocker has.
+  `.ci/run` was not run again with it.

@@ -119,7 +119,8 @@ edge of test_mode alone rerunning the settle fails sequencer_bench (4498 failure
 m3 drains on the wrong track fail LVS. The two loopback faults now name the typical rows
 loopback_tt and loopback_phase_tt, which hold the same figures at tt. In the run on f4d743d the
 feedback capacitors missed bb_high_edge (0.96 MHz), the short Q-arm resistors loopback_phase_tt
-(1.95 dB), and test_mode's rising edge sequencer_bench (4498 failures); OTAFAULT
+(1.95 dB), test_mode's rising edge sequencer_bench (4498 failures), and the I channel's open OTA bias
+loopback_tt (-9.22 dB).
 
 blocker_drop is unmet at every corner. Its analysis, the bound on the gate swing and the candidate
 table are in doc/carrier_analysis.md, and this pass's three recorded attempts in doc/failures.md.

@@ -480,7 +480,8 @@ sequencer's bench and flow alone. The recorded runs outside CI are `make model-r
 and `make check`, and `make picture` renders doc/core.png.
 
 `.ci/run` on a clean clone of f4d743d with an empty HOME ran with `make crossings` beside it
-at low priority (stopped unfinished after 50 minutes), and its demod spec group took 3720 s: the
+at low priority (stopped unfinished after 50 minutes). It took 4293 s in all and ended with
+exit status 1 at demod, whose spec group took 3720 s: the
 drawn limiters slow every chain transient (receive mode about 1.2 times and test mode about 2.7
 times, doc/failures.md), the new lo_tolerance bench adds a 3.6 us and a 6.8 us transient at each
 corner, and the tone bench's runs at the four corners timed out at 20 minutes among the blocker's

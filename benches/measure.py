@@ -230,7 +230,8 @@ def fit_tone(time, signal, frequency, start, label, harmonics=1, periods=None):
             f"{label}: {available} whole IF periods from {start * 1e6:.3f} us to the end of data "
             f"at {end * 1e6:.3f} us, at least {needed} are needed"
         )
-    periods = needed if periods is not None else available
+    if periods is None:
+        periods = available
     stop = min(start + periods * period, end)
     raw_points = np.count_nonzero((time >= start) & (time <= stop))
     if raw_points < MIN_RAW_POINTS_PER_PERIOD * periods:
@@ -505,7 +506,6 @@ def measure_loopback(folder):
 # Each run starts with the LO 1 dB low and steps it 1 dB high at an LO zero crossing; every fit
 # takes one IF period, at least LO_SETTLE after the step (the second period of a key window)
 LO_SETTLE = 0.45e-6
-LO_LEVELS = ("low", "high")
 
 
 def step_windows(table, params, after, step):
@@ -534,7 +534,7 @@ def measure_lo_tolerance(folder):
     external = read_table(folder, "lt_ext.dat", ("bbi", "bbq", "rst"))
     start = release_time(external, params["vdd"]) + RELEASE_DELAY
     if start + period > params["t_step_ext"]:
-        raise MeasureError(f"lt_ext.dat: the window at the low LO ends after the LO step")
+        raise MeasureError("lt_ext.dat: the window at the low LO ends after the LO step")
     tones = {"low": fit_channels(external, params["fif"], start, " (LO low)", periods=1),
              "high": fit_channels(external, params["fif"], params["t_step_ext"] + LO_SETTLE, " (LO high)",
                                   periods=1)}

@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
-from runner import INJECTION_VINJ_I, INJECTION_VINJ_Q  # noqa: E402,F401
+from runner import INJECTION_VINJ_I, INJECTION_VINJ_Q  # noqa: E402
 
 # TESTER
 SAMPLE_RATE = 100e6
@@ -32,7 +32,7 @@ RECORD = 2 * WINDOW
 
 # LIMITS
 # 18 dB of conversion gain plus the 1 dB within which each channel's loopback tracks its gain
-# (loopback_channel and loopback_lo_tolerance), and 2.4 dB above the highest gain at any corner
+# (loopback_channel and loopback_lo_tolerance), and about 4 dB above the highest gain at any corner
 GAIN_MIN_DB = 19.0
 GAIN_MAX_DB = 31.0
 

@@ -456,8 +456,9 @@ this pass name their run; "make check" is the run on commit 16deb77.
        where the RC-CR's I/Q split reaches -3.0 dB: the I path was taken from the gates and
        followed the split
      - moderate
-     - the limiters switch fully on either gate pair, so the split no longer reaches the level
-     - make crossings (README)
+     - the limiters switch fully on either gate pair, so the split should no longer reach the
+       level; this was not run at the crossing
+     - make crossings, not rerun on this circuit (signoff/pending)
    * - DR27
      - bias settling read 1.011 us at that crossing: vcm_rf sits at 0.51 V there (0.14 to 0.32 V
        at the corners) and its buffer rings (+13 and -13 mV at 0.5 and 0.6 us after enable) and
@@ -471,7 +472,9 @@ this pass name their run; "make check" is the run on commit 16deb77.
      - minor
      - the tone, blocker and external-tone runs fit the first IF period after the release and end
        at 2.6 us (within 0.006 dB and 0.08 degree of the two-period fit at tt), and the planted
-       loopback faults run rows that hold the same figures at typical
+       loopback faults run rows that hold the same figures at typical; the drawn limiters then
+       made every chain transient slower, and `.ci/run` on f4d743d took 4293 s and timed out on
+       the tone bench, so the case stays open
      - .ci/run (README)
 
 The changed plan for the limited injection was reviewed before it was built, by a reader given
@@ -532,8 +535,8 @@ does about it; the figures of the built cell come from its block bench on the sc
    * - LR9
      - the pair's gates load the quad gates in receive mode
      - low
-     - 3.6 to 4.2 fF per gate node through the coupling MIMs, against 6.0 fF of the previous
-       branches
+     - 3.6 to 4.2 fF per gate node on the schematic, against 6.0 fF of the previous branches;
+       the drawing reads 5.5 to 6.1 fF (injection_gate_load, signoff/pending)
      - inject: injection_gate_load; conv_gain and blocker_drop
    * - LR10
      - a key-gated tail recharges its gate at every key edge, and a resistive coupling puts DC

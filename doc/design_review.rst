@@ -520,8 +520,8 @@ does about it; the figures of the built cell come from its block bench on the sc
    * - LR6
      - mismatch between the two paths moves each channel's solve
      - moderate
-     - none; mismatch of the loopback is not run
-     - not run (datasheet)
+     - none
+     - failing with mismatch
    * - LR7
      - each path lands tens of degrees off its axis, so a window read alone is no channel gain
      - moderate

@@ -75,7 +75,7 @@ bench with the RF or LO pads carries the kit's ESD diodes on them, as a pad ring
 | loopback error (dB) | within 1 | -0.03 | 0.28 | -0.56 | -0.43 | extracted core | met |
 | wake_up (us) | at most 5 | 0.64 | 0.95 | 0.67 | 0.72 | schematic | met |
 | supply_current (mA) | at most 1.5 at tt | 1.410 | | | | schematic | met |
-| pd_current at 85 C, stretch (uA) | at most 1 | 0.066 | 0.012 | 0.012 | 0.51 | schematic | met |
+| pd_current at 85 C, stretch, vdd alone (uA) | at most 1 | 0.066 | 0.012 | 0.012 | 0.51 | schematic | met |
 | stability_diff (deg) | at least 60 | 76.7 | 71.7 | 68.3 | 79.0 | schematic | met |
 | stability_cm (deg) | at least 45 | 74.7 | 75.7 | 74.8 | 74.4 | schematic | met |
 | model_gain, model less transistors, worse channel (dB) | within 0.5 | 0.05 | 0.09 | 0.04 | 0.01 | model and extracted core | met |

@@ -33,7 +33,7 @@ the injection.
 | rf_p, rf_n | in | RF input from the bond wires, biased on chip at vcm_rf (0.14 to 0.32 V over the corners) |
 | lo_p, lo_n | in | LO from the off-chip L-match, biased on chip at vb_lo (0.76 to 0.92 V); swings beyond both rails |
 | bbi_p, bbi_n, bbq_p, bbq_n | out | differential I and Q baseband, common mode at vdd/3, each pin loaded by at most 1 pF |
-| iref | in | 10 uA reference current into the bias tree |
+| iref | in | 10 uA reference current into the bias tree, also drawn in power-down |
 | vdd, vss | supply | 1.62 to 1.98 V |
 | clk | in | rx_seq: 16 MHz clock |
 | rst_n | in | rx_seq: asynchronous reset, active low |
@@ -70,15 +70,15 @@ tone 2 MHz above a 915 MHz LO of +4 dBm. The RF and LO pads carry the protection
 | Gain drop with a -5 dBm carrier at the LO frequency | at most 1 dB | **2.15 dB, not met** | ff_hot | 1.55 to 2.15 dB | extracted |
 | Gain drop with a 0 dBm carrier (goal) | at most 1 dB | **4.21 dB, not met** | ff_hot | 3.71 to 4.21 dB | extracted |
 | Loopback gain less external-tone gain | within 1 dB | -0.56 dB | ss_hot | -0.56 to 0.28 dB | extracted |
-| Each channel's loopback less its own gain | within 1 dB | -0.50 dB | ss_cold | -0.50 to -0.19 dB | extracted |
-| The same with the LO 1 dB low or high | within 1 dB | -0.57 dB | ss_cold | -0.57 to 0.33 dB | extracted |
+| Each channel's loopback less its own gain, nominal devices | within 1 dB | -0.50 dB | ss_cold | -0.50 to -0.19 dB | extracted |
+| The same with the LO 1 dB low or high, nominal devices | within 1 dB | -0.57 dB | ss_cold | -0.57 to 0.33 dB | extracted |
 | Loopback error, worst over 1000 tag phases | at most 1 dB | 0.50 dB | ss_cold | 0.14 to 0.50 dB | model |
 | Model gain less transistor gain, worse channel | within 0.5 dB | 0.10 dB | ss_cold | 0.02 to 0.10 dB | model and extracted |
 | DSB noise figure at 2 MHz, estimate from .noise | at most 16 dB | 13.79 dB | ss_hot | 11.51 to 13.79 dB | model |
 | Wake-up, enable to output common mode within 10 mV, no LO | at most 5 us | 0.88 us | ss_cold | 0.66 to 0.88 us | schematic |
 | Bias settling, vb_lo and vcm_rf within 1 mV of final | at most 0.95 us | 0.83 us | ff_hot | 0.80 to 0.83 us | schematic |
 | Supply current in receive mode | at most 1.5 mA at tt | 1.41 mA | tt | | schematic |
-| Power-down current at 85 C (goal) | at most 1 uA | 0.51 uA | ff_hot | 0.012 to 0.51 uA | schematic |
+| Power-down current at 85 C, vdd alone (goal) | at most 1 uA | 0.51 uA | ff_hot | 0.012 to 0.51 uA | schematic |
 | Baseband -3 dB band, low edge | at most 40 kHz (25 kHz at tt) | 27.7 kHz | ss_hot | 17.4 to 27.7 kHz | schematic |
 | Baseband -3 dB band, high edge | at least 3 MHz | 7.55 MHz | ff_hot | 7.55 to 9.13 MHz | schematic |
 | Phase margin, baseband differential loop | at least 60 deg | 68.3 deg | ss_hot | 68.3 to 79.0 deg | schematic |
@@ -224,7 +224,9 @@ A part passes when G_I and G_Q each lie between 19 and 31 dB. The lower limit is
 conversion gain limit plus 1 dB for the tracking of each channel's loopback against its own
 external-tone gain. At the nominal LO `make check` shows -0.50 to -0.19 dB of tracking error over the four
 corners (loopback_channel), and with the LO 1 dB low or high -0.57 to +0.33 dB (loopback_lo_tolerance, `.ci/run` on f4d743d), so
-the test holds with the LO within 1 dB of +4 dBm. The upper limit is 31 dB, about 4 dB above the
+the test holds with the LO within 1 dB of +4 dBm. These figures are for nominal devices. With
+mismatch a channel's loopback has been seen more than 1 dB from its own gain, so the 19 dB limit
+does not show 18 dB on every part. The upper limit is 31 dB, about 4 dB above the
 highest conversion gain met at any corner.
 
 ### What a failure points to
@@ -251,7 +253,9 @@ highest conversion gain met at any corner.
   this one. There the loopback missed where resistors and capacitors move apart, which the
   limiters' resistor-set level is meant to remove, and the bias settled in 1.011 us at ff,
   1.62 V, 85 C with res and cap high (vcm_rf's buffer, signoff/pending).
-- **Not run:** mismatch of the loopback and of the model; a layout of the bias, baseband and OTA
+- **With mismatch,** a channel's loopback can lie more than 1 dB from its own external-tone gain
+  (seen failing at typical).
+- **Not run:** mismatch of the model; a layout of the bias, baseband and OTA
   blocks (they are simulated as schematics with estimated wire loads); the flow's LVS, which fails
   as installed; a periodic noise analysis, which ngspice lacks, so every noise figure is an
   estimate from `.noise`.

@@ -47,14 +47,9 @@ enabled reruns the settle sequence.
 ## Results
 
 The main table is the whole sign-off, `make check` (`signoff run` on each configuration in
-`signoff/`), as `.ci/run` ran it on a clean clone of commit f4d743d with an empty HOME. That run
-did not end green: with `make crossings` running beside it at low priority, the tone bench's four
-nominal-corner runs passed signoff's 20-minute time-out and gave no value, so demod's spec group
-ended in ERROR on function_tt, conv_gain, iq_phase, gate_peak and gate_source_peak. The tone
-bench's time-out is now 45 minutes (as the blocker's), which `.ci/run` has not yet been run with.
-For those rows the table gives the same tone deck's run inside the model bench of the same
-`.ci/run` (its transistor gain and phase), and gate_peak and gate_source_peak keep their figures
-from `.ci/run` on 4167501, marked as such. Every other row is from the run on f4d743d. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and
+`signoff/`), as `.ci/run` ran it on a clean clone of commit 1f895e1 with an empty HOME; it exited
+0 with SIGNOFF OPEN for demod and inject. 1f895e1 has the circuit of f4d743d, and every figure
+that this table took from `.ci/run` on f4d743d came out the same in this run, to the digits shown. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and
 cap high), ss_hot (ss, 1.62 V, 85 C, res and cap low), ff_hot (ff, 1.98 V, 85 C, res and cap low).
 
 The source column says what was simulated. "Extracted core" means the whole chain with the drawn
@@ -67,8 +62,8 @@ bench with the RF or LO pads carries the kit's ESD diodes on them, as a pad ring
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | State |
 |---|---|---|---|---|---|---|---|
-| conv_gain, function_tt (dB, worse channel; the model bench's tone run) | at least 18 | 26.18 | 24.60 | 26.07 | 26.53 | extracted core | met |
-| iq_phase (deg; the model bench's tone run) | within 5 | 0.03 | 0.56 | -0.44 | -0.27 | extracted core | met |
+| conv_gain, function_tt (dB, worse channel) | at least 18 | 26.18 | 24.60 | 26.07 | 26.53 | extracted core | met |
+| iq_phase (deg) | within 5 | 0.03 | 0.56 | -0.44 | -0.27 | extracted core | met |
 | iq_phase_mismatch, mean +/- 3 sigma of 10 samples, the end farther from 0 (deg) | within 5 | 1.12 | 1.76 | | | extracted core | met |
 | blocker_drop, -5 dBm carrier (dB) | at most 1 | 2.04 | 1.32 | 1.69 | 1.92 | extracted core | open |
 | blocker_drop_0dbm, stretch (dB) | at most 1 | 3.44 | 3.55 | 3.66 | 3.84 | extracted core | missed |
@@ -86,8 +81,8 @@ bench with the RF or LO pads carries the kit's ESD diodes on them, as a pad ring
 | sequencer_setup, worst of slow and fast with 5% derate (ns) | at least 0 | 47.40 | | | | flow | met |
 | sequencer_hold, worst of slow and fast with 5% derate (ns) | at least 0 | 0.20 | | | | flow | met |
 | sequencer_drc, violations | 0 | 0 | | | | flow | met |
-| gate_peak (V; .ci/run on 4167501) | at most 1.95 | 1.56 | 1.66 | 1.47 | 1.54 | extracted core | no value on f4d743d |
-| gate_source_peak (V; .ci/run on 4167501) | at most 1.95 | 1.26 | 1.42 | 1.34 | 1.22 | extracted core | no value on f4d743d |
+| gate_peak (V) | at most 1.95 | 1.60 | 1.70 | 1.52 | 1.58 | extracted core | met |
+| gate_source_peak (V) | at most 1.95 | 1.29 | 1.46 | 1.38 | 1.26 | extracted core | met |
 | gate_over_channel, under the -5 dBm carrier (V) | at most 1.95 | 1.47 | 1.62 | 1.56 | 1.45 | extracted core | met |
 | esd_peak, protection diode conduction (uA) | at most 1 | 0.0003 | 0.0000005 | 0.054 | 0.024 | extracted core | met |
 | blocker_ripple (mV) | at most 20 | 6.2 | 6.6 | 6.6 | 6.7 | extracted core | met |
@@ -101,10 +96,10 @@ bench with the RF or LO pads carries the kit's ESD diodes on them, as a pad ring
 | bias_settle (us) | at most 0.95 | 0.82 | 0.85 | 0.80 | 0.83 | schematic | met |
 | stability_vcm (deg) | at least 45 | 47.5 | 47.3 | 65.0 | 50.2 | extracted core | met |
 | nf_dsb_estimate (dB) | at most 16 | 13.2 | 11.2 | 14.9 | 14.9 | schematic | met |
-| quad: switch_on_resistance (ohm; .ci/run on 4167501) | at most 180 | 63.6 | 50.1 | 79.1 | 73.4 | extracted quad | met |
-| rccr: iq_phase_difference (deg; .ci/run on 4167501) | 87 to 93 | 89.60 | 90.13 | 89.08 | 89.00 | extracted RC-CR | met |
-| inject: on_off_ratio (dB; signoff run of inject.toml on f4d743d's drawing) | at least 38 | 60.8 | 60.4 | 58.2 | 61.0 | extracted inject | met |
-| inject: injection_lo_step, level rows, angle, gate load (same run) | see signoff/inject.toml | 0.075 to 0.091 dB; 2.10 to 2.17 mV (Q), 2.09 to 2.22 mV (I); 85 to 92 deg; 5.5 to 6.1 fF | | | | extracted inject | gate load pending |
+| quad: switch_on_resistance (ohm) | at most 180 | 63.6 | 50.1 | 79.1 | 73.4 | extracted quad | met |
+| rccr: iq_phase_difference (deg) | 87 to 93 | 89.31 | 89.81 | 88.79 | 88.79 | extracted RC-CR | met |
+| inject: on_off_ratio (dB) | at least 38 | 60.8 | 60.4 | 58.2 | 61.0 | extracted inject | met |
+| inject: injection_lo_step, level rows, angle, gate load | see signoff/inject.toml | 0.075 to 0.091 dB; 2.10 to 2.17 mV (Q), 2.09 to 2.22 mV (I); 85 to 92 deg; 5.5 to 6.1 fF | | | | extracted inject | gate load pending |
 
 The sequencer's rows are RTL or flow figures that no transistor corner bears on, so they stand
 at tt. The flow's slow and fast views are sky130_fd_sc_hd ss_n40C_1v60 and ff_n40C_1v95. The rows
@@ -489,8 +484,10 @@ corner, and the tone bench's runs at the four corners timed out at 20 minutes am
 one IF period after the release (at tt within 0.006 dB and 0.08 degree of the two-period fit on
 the same waveform), and the planted loopback faults run the typical rows loopback_tt and
 loopback_phase_tt instead of every corner. The runs before the limiters took 31 min 31 s
-(4167501) and 32 min 40 s (f5529d2). `.ci/run` has not been run green on this circuit, and the
-30 minutes aimed at are missed.
+(4167501) and 32 min 40 s (f5529d2). `.ci/run` on a clean clone of 1f895e1 with an empty HOME,
+with the tone bench's time-out at 45 minutes and no other simulation beside it, took 2708 s in all
+(demod's spec group 2277 s, its planted faults 280 s) and exited 0, so the 30 minutes aimed at
+are still missed.
 
 ## Layout of the sources
 

@@ -51,9 +51,8 @@ to its reset state 3 cycles later.
 
 ## Electrical characteristics
 
-Every figure below comes from one run of the whole sign-off, `.ci/run` on commit 4167501, except
-the three loopback rows and the tag-phase row, which come from `.ci/run` on f4d743d (the limiter
-injection; that run timed out on the tone bench, README), at four corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high),
+Every figure below comes from one run of the whole sign-off, `.ci/run` on commit 1f895e1, at
+four corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high),
 ss_hot (ss, 1.62 V, 85 C, low) and ff_hot (ff, 1.98 V, 85 C, low). The worst figure is the one
 nearest its limit. "Extracted" means the whole chain with the drawn quads, RC-CR and injection
 taken from their layout (capacitance only) and the bias, baseband and OTA as schematics with
@@ -64,19 +63,19 @@ tone 2 MHz above a 915 MHz LO of +4 dBm. The RF and LO pads carry the protection
 
 | Parameter | Limit | Worst | At | Range over corners | Source |
 |---|---|---|---|---|---|
-| Conversion gain, each channel | at least 18 dB | 24.90 dB | ss_cold | 24.90 to 27.34 dB | extracted |
-| I/Q phase error | within 5 deg | 0.95 deg | ss_cold | 0.70 to 0.95 deg | extracted |
-| I/Q phase error, mean +/- 3 sigma of 10 mismatch samples | within 5 deg | 3.51 deg | ss_cold | -1.42 to 3.51 deg (tt and ss_cold) | extracted |
-| Gain drop with a -5 dBm carrier at the LO frequency | at most 1 dB | **2.15 dB, not met** | ff_hot | 1.55 to 2.15 dB | extracted |
-| Gain drop with a 0 dBm carrier (goal) | at most 1 dB | **4.21 dB, not met** | ff_hot | 3.71 to 4.21 dB | extracted |
+| Conversion gain, each channel | at least 18 dB | 24.60 dB | ss_cold | 24.60 to 26.53 dB | extracted |
+| I/Q phase error | within 5 deg | 0.56 deg | ss_cold | -0.44 to 0.56 deg | extracted |
+| I/Q phase error, mean +/- 3 sigma of 10 mismatch samples | within 5 deg | 1.76 deg | ss_cold | -1.02 to 1.76 deg (tt and ss_cold) | extracted |
+| Gain drop with a -5 dBm carrier at the LO frequency | at most 1 dB | **2.04 dB, not met** | tt | 1.32 to 2.04 dB | extracted |
+| Gain drop with a 0 dBm carrier (goal) | at most 1 dB | **3.84 dB, not met** | ff_hot | 3.44 to 3.84 dB | extracted |
 | Loopback gain less external-tone gain | within 1 dB | -0.56 dB | ss_hot | -0.56 to 0.28 dB | extracted |
 | Each channel's loopback less its own gain, nominal devices | within 1 dB | -0.50 dB | ss_cold | -0.50 to -0.19 dB | extracted |
 | The same with the LO 1 dB low or high, nominal devices | within 1 dB | -0.57 dB | ss_cold | -0.57 to 0.33 dB | extracted |
 | Loopback error, worst over 1000 tag phases | at most 1 dB | 0.50 dB | ss_cold | 0.14 to 0.50 dB | model |
-| Model gain less transistor gain, worse channel | within 0.5 dB | 0.10 dB | ss_cold | 0.02 to 0.10 dB | model and extracted |
-| DSB noise figure at 2 MHz, estimate from .noise | at most 16 dB | 13.79 dB | ss_hot | 11.51 to 13.79 dB | model |
-| Wake-up, enable to output common mode within 10 mV, no LO | at most 5 us | 0.88 us | ss_cold | 0.66 to 0.88 us | schematic |
-| Bias settling, vb_lo and vcm_rf within 1 mV of final | at most 0.95 us | 0.83 us | ff_hot | 0.80 to 0.83 us | schematic |
+| Model gain less transistor gain, worse channel | within 0.5 dB | 0.09 dB | ss_cold | 0.01 to 0.09 dB | model and extracted |
+| DSB noise figure at 2 MHz, estimate from .noise | at most 16 dB | 14.00 dB | ss_hot | 11.75 to 14.00 dB | model |
+| Wake-up, enable to output common mode within 10 mV, no LO | at most 5 us | 0.95 us | ss_cold | 0.64 to 0.95 us | schematic |
+| Bias settling, vb_lo and vcm_rf within 1 mV of final | at most 0.95 us | 0.85 us | ss_cold | 0.80 to 0.85 us | schematic |
 | Supply current in receive mode | at most 1.5 mA at tt | 1.41 mA | tt | | schematic |
 | Power-down current at 85 C, vdd alone (goal) | at most 1 uA | 0.51 uA | ff_hot | 0.012 to 0.51 uA | schematic |
 | Baseband -3 dB band, low edge | at most 40 kHz (25 kHz at tt) | 27.7 kHz | ss_hot | 17.4 to 27.7 kHz | schematic |
@@ -84,16 +83,16 @@ tone 2 MHz above a 915 MHz LO of +4 dBm. The RF and LO pads carry the protection
 | Phase margin, baseband differential loop | at least 60 deg | 68.3 deg | ss_hot | 68.3 to 79.0 deg | schematic |
 | Phase margin, baseband common-mode loop | at least 45 deg | 74.4 deg | ff_hot | 74.4 to 75.7 deg | schematic |
 | Phase margin, vcm_rf buffer | at least 45 deg | 47.3 deg | ss_cold | 47.3 to 65.0 deg | extracted |
-| Switch gate peak against vss | at most 1.95 V | 1.66 V | ss_cold | 1.47 to 1.66 V | extracted |
-| Switch gate peak against its source or drain | at most 1.95 V | 1.42 V | ss_cold | 1.22 to 1.42 V | extracted |
-| The same under the -5 dBm carrier | at most 1.95 V | 1.58 V | ss_cold | 1.41 to 1.58 V | extracted |
-| Peak conduction of any pad protection diode, LO and carriers up to 0 dBm | at most 1 uA | 0.042 uA | ss_hot | under 0.001 to 0.042 uA | extracted |
-| 2 fLO ripple at the OTA gates, -5 dBm carrier | at most 20 mV | 6.5 mV | ss_cold | 6.0 to 6.5 mV | extracted |
+| Switch gate peak against vss | at most 1.95 V | 1.70 V | ss_cold | 1.52 to 1.70 V | extracted |
+| Switch gate peak against its source or drain | at most 1.95 V | 1.46 V | ss_cold | 1.26 to 1.46 V | extracted |
+| The same under the -5 dBm carrier | at most 1.95 V | 1.62 V | ss_cold | 1.45 to 1.62 V | extracted |
+| Peak conduction of any pad protection diode, LO and carriers up to 0 dBm | at most 1 uA | 0.054 uA | ss_hot | under 0.001 to 0.054 uA | extracted |
+| 2 fLO ripple at the OTA gates, -5 dBm carrier | at most 20 mV | 6.7 mV | ff_hot | 6.2 to 6.7 mV | extracted |
 | OTA tail headroom | at least 100 mV | 230 mV | ss_cold | 230 to 752 mV | schematic |
 | Least saturation margin of the OTA and CMFB | at least 0 mV | 47.8 mV | ss_hot | 47.8 to 83.3 mV | schematic |
 | Switch on-resistance (quad alone) | at most 180 ohm | 79.1 ohm | ss_hot | 50.1 to 79.1 ohm | extracted quad |
-| RC-CR I/Q phase difference (RC-CR alone) | 87 to 93 deg | 89.00 deg | ff_hot | 89.00 to 90.13 deg | extracted RC-CR |
-| Injection keyed over idle (injection pair alone) | at least 38 dB | 41.7 dB | ss_hot | 41.7 to 45.6 dB | extracted injection |
+| RC-CR I/Q phase difference (RC-CR alone) | 87 to 93 deg | 88.79 deg | ff_hot | 88.79 to 89.81 deg | extracted RC-CR |
+| Injection keyed over idle (injection cell alone) | at least 38 dB | 58.2 dB | ss_hot | 58.2 to 61.0 dB | extracted injection |
 | Sequencer bench failures | 0 | 0 | RTL | | Icarus |
 | Sequencer unknown outputs after reset | 0 | 0 | RTL | | Icarus |
 | Sequencer setup slack, 5% derate | at least 0 ns | 47.40 ns | ss_n40C_1v60 | | OpenROAD flow, OpenSTA |
@@ -149,8 +148,8 @@ model-records`), an estimate from `.noise` with the port at 290 K:
 | Noise figure (dB) | 9.92 | 10.67 | 11.15 | 11.56 | 12.18 |
 
 Wake-up at tt on transistors (the wakeup bench, `make plots`): enable rises at 1 us, and the bias
-nodes and the output common mode settle within the next microsecond (0.82 us to within 10 mV of
-final in `make check`):
+nodes and the output common mode settle within the next microsecond (0.64 us to within 10 mV of
+final in `.ci/run` on 1f895e1):
 
 ![Wake-up](wakeup.png)
 
